@@ -1,0 +1,177 @@
+"""Calibrate bench: 1% unit draw into the array, calibration on transistors,
+and the controller's error codes against the residues at the top plates."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from eskar.calibration import expected_dmis, half_lsb_volts, worst_code_error  # noqa: E402
+from eskar.mismatch import draw_units  # noqa: E402
+
+CAPACITORS = ["m5", "m4", "m3", "m2"]
+HALF_LSB_MV = 1200 / 2048
+RESULT = re.compile(
+    r"eskar_ctrl calibration: d_os (\S+) d_mis (\S+) (\S+) (\S+) (\S+) d_cal (\S+) (\S+) (\S+) (\S+) cal_error (\d)"
+)
+
+
+def fail(message):
+    print(f"calibrate: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "seed": int(os.environ["SIGNOFF_SEED"]),
+            "fclk": float(os.environ["SIGNOFF_FCLK"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except (KeyError, ValueError) as problem:
+        fail(f"signoff environment incomplete: {problem}")
+
+
+def write_deck(run, sigma, top_rst_delay):
+    drawn, _ = draw_units(run["netlist"].read_text(), sigma, run["seed"])
+    (run["dir"] / "cdac_drawn.spice").write_text(drawn)
+
+    # ngspice lowers the case of the d_cosim path and leaves $root unexpanded, so a link of that name leads home
+    built = ROOT / "build" / "rtl" / "eskar_ctrl.vvp"
+    if not built.is_file():
+        fail(f"{built} is missing: run make rtl")
+    link = run["dir"] / "$root"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT)
+
+    # the kit's models are loaded through its .spiceinit
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (run["dir"] / ".spiceinit").write_text(init.read_text())
+
+    period = 1 / run["fclk"]
+    stop = (5 + 104 + 5) * period
+    cells = "\n".join(f".include {ROOT / 'spice' / name}.spice" for name in ["sampler", "driver", "comparator", "eskar_core"])
+    deck = f"""eskar calibrate bench
+.include {run['header']}
+.include cdac_drawn.spice
+{cells}
+.include {ROOT / 'benches' / 'controller.spice'}
+.include {ROOT / 'benches' / 'harness.spice'}
+.param trst={{4.5/fclk}}
+.param top_rst_delay={top_rst_delay}
+vip vip_src 0 {{vcm}}
+vin vin_src 0 {{vcm}}
+.control
+set num_threads=1
+save v(xdut.top_p) v(xdut.top_n) v(top_rst)
+tran 100p {stop:.6e}
+wrdata calibrate.dat v(xdut.top_p)-v(xdut.top_n) v(top_rst)
+.endc
+.end
+"""
+    (run["dir"] / "calibrate.sp").write_text(deck)
+
+
+def simulate(run):
+    log = run["dir"] / "ngspice.log"
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        status = subprocess.run(
+            ["ngspice", "-b", "calibrate.sp"], cwd=run["dir"], stdout=handle, stderr=subprocess.STDOUT, env=environment
+        )
+    text = log.read_text()
+    if status.returncode != 0:
+        fail(f"ngspice exited with {status.returncode}, see {log}")
+    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        fail(f"ngspice reported an error, see {log}")
+    return text
+
+
+def controller_results(text):
+    matches = RESULT.findall(text)
+    if len(matches) != 1:
+        fail(f"expected one calibration line from the controller, found {len(matches)}")
+    values = [float(value) for value in matches[0]]
+    results = {"d_os": values[0], "cal_error": values[9]}
+    for index, name in enumerate(CAPACITORS):
+        results[f"d_mis_{name}"] = values[1 + index]
+        results[f"d_cal_{name}"] = values[5 + index]
+    return results
+
+
+def read_waves(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as problem:
+        fail(f"cannot read {path}: {problem}")
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
+        fail(f"{path} is not a record of two waves")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def release_edges(time, top_rst, vdd, count):
+    high = top_rst > vdd / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if falls.size != count:
+        fail(f"expected {count} releases of top_rst, found {falls.size}")
+    return time[falls + 1]
+
+
+def expected_codes(time, difference, releases, period):
+    def at_cycle(cycle):
+        return float(np.interp((cycle + 0.5) * period - 50e-12, time, difference))
+
+    def quantization(first):
+        levels = [at_cycle(first + k) for k in range(6)]
+        return levels[0], np.diff(levels)
+
+    edges = np.floor(releases / period)
+    residues, steps = [], []
+    offset, offset_steps = quantization(edges[0] + 1)
+    steps.append(offset_steps)
+    for edge in edges[1:]:
+        residue, residue_steps = quantization(edge + 3)
+        residues.append(residue)
+        steps.append(residue_steps)
+
+    half_lsb = half_lsb_volts(steps)
+    expected = {}
+    for index, name in enumerate(CAPACITORS):
+        expected[name] = expected_dmis(residues[2 * index], residues[2 * index + 1], half_lsb)
+    return expected, half_lsb, offset
+
+
+def main():
+    run = environment()
+    sigma = float(os.environ.get("ESKAR_DRAW_SIGMA", "0.01"))
+    top_rst_delay = float(os.environ.get("ESKAR_TOP_RST_DELAY", "0"))
+    write_deck(run, sigma, top_rst_delay)
+    text = simulate(run)
+
+    results = controller_results(text)
+    time, difference, top_rst = read_waves(run["dir"] / "calibrate.dat")
+    period = 1 / run["fclk"]
+    releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS))
+    expected, half_lsb, offset = expected_codes(time, difference, releases, period)
+    measured = {name: results[f"d_mis_{name}"] for name in CAPACITORS}
+
+    print(f"unit draw sigma {sigma}, seed {run['seed']}, one repeat (transients carry no noise)")
+    print(f"half-LSB step at the top plates {half_lsb * 1e3:.4f} mV")
+    for name in CAPACITORS:
+        print(f"{name}: controller {measured[name]:+.4f}, from the top plates {expected[name]:+.4f} half-LSB codes")
+    print(f"code_error = {worst_code_error(measured, expected):.4f}")
+    print(f"offset_mv = {results['d_os'] * HALF_LSB_MV:.4f}")
+
+
+if __name__ == "__main__":
+    main()

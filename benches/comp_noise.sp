@@ -1,0 +1,75 @@
+comp_noise, input-referred noise at the start of regeneration
+
+* ngspice has no periodic noise analysis, so noise_mv is an estimate from .noise at one frozen operating point.
+* a copy of the comparator is held where regeneration starts, and its input-referred noise on the integration
+* nodes is integrated up to 1/(2 T), the noise bandwidth of integrating over the window T from the strobe to the
+* start of regeneration. T is measured at the same corner on a second copy that is clocked, and regeneration
+* is taken to start when its latch nodes have fallen 10% below the supply.
+
+.include sg13g2_stdcell.spice
+
+* supplies and inputs
+vsupply vdd 0 {vdd}
+vdigital vddd 0 {vdd}
+vcommon vcm 0 {vcm}
+vin inp vcm dc 0 ac 1
+
+* clocked copy, balanced inputs
+vclock clock 0 pulse({vdd} 0 1n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+rclock clock clk 50
+xdut inp vcm clk outp outn vdd 0 comparator
+xload_p load_p outp vddd 0 sg13g2_buf_1
+xload_n load_n outn vddd 0 sg13g2_buf_1
+
+* held copy, strobe active
+* the inductors pin the integration and latch nodes at the clocked copy's voltages where regeneration starts.
+* they carry the capacitor currents of that instant at dc and are open at noise frequencies. they stay at
+* 1 nH through the transient, because 1 kH there stops it with timestep too small.
+vclock_held clock_held 0 dc 0
+rclock_held clock_held clk_held 50
+xheld inp vcm clk_held held_outp held_outn vdd 0 comparator
+xload_held_p held_load_p held_outp vddd 0 sg13g2_buf_1
+xload_held_n held_load_n held_outn vddd 0 sg13g2_buf_1
+vhold_int hold_int 0 dc {vdd/2}
+vhold_latch hold_latch 0 dc {vdd}
+lhold_int_p hold_int xheld.int_p 1n
+lhold_int_n hold_int xheld.int_n 1n
+lhold_latch_p hold_latch xheld.set_b 1n
+lhold_latch_n hold_latch xheld.reset_b 1n
+
+.csparam half={vdd/2}
+.csparam start={0.9*vdd}
+
+.control
+set num_threads=1
+save xdut.strobe xdut.set_b xdut.int_p
+tran 5p 4n
+
+* integration window
+meas tran strobe_rise when v(xdut.strobe)=$&half rise=1
+meas tran regeneration when v(xdut.set_b)=$&start fall=1
+meas tran int_start find v(xdut.int_p) at=$&regeneration
+meas tran latch_start find v(xdut.set_b) at=$&regeneration
+let window = regeneration - strobe_rise
+let bandwidth = 1/(2*window)
+let window_ns = 1e9*window
+set bandwidth = $&bandwidth
+set window_ns = $&window_ns
+set int_start = $&int_start
+set latch_start = $&latch_start
+
+* noise at the held point
+alter vhold_int dc = $int_start
+alter vhold_latch dc = $latch_start
+alter lhold_int_p = 1e3
+alter lhold_int_n = 1e3
+alter lhold_latch_p = 1e3
+alter lhold_latch_n = 1e3
+delete all
+noise v(xheld.int_p,xheld.int_n) vin dec 20 1k $bandwidth
+let noise_mv = 1e3*inoise_total
+echo "window_ns = $window_ns"
+echo "noise_mv = $&noise_mv"
+.endc
+
+.end

@@ -1,0 +1,76 @@
+eskar convert bench: calibrate, then convert eight dc inputs
+.include $ROOT/spice/eskar_core.spice
+.include $ROOT/benches/controller.spice
+.include $ROOT/benches/harness.spice
+
+* timing in clock periods of 8.333 ns (fclk = 120 MHz)
+* rst_n rises at 4.5 periods, so the controller sees it at edge 5
+* the first frame tracks at edge 5 + 104 (16 wait and 88 calibration cycles)
+.param trst={4.5/fclk}
+.param tframe={(5+104)/fclk}
+.param tstep={tframe-1/fclk+1n}
+
+* inputs, each stepped in during the reset cycle before its frame
+.param d1=-0.55 d2=-0.41 d3=-0.24 d4=-0.07 d5=0.05 d6=0.21 d7=0.38 d8=0.56
+.param f={12/fclk}
+vip vip_src 0 pwl(0 {vcm}
++ {tstep} {vcm} {tstep+tedge} {vcm+d1/2} {tstep+f} {vcm+d1/2} {tstep+f+tedge} {vcm+d2/2}
++ {tstep+2*f} {vcm+d2/2} {tstep+2*f+tedge} {vcm+d3/2} {tstep+3*f} {vcm+d3/2} {tstep+3*f+tedge} {vcm+d4/2}
++ {tstep+4*f} {vcm+d4/2} {tstep+4*f+tedge} {vcm+d5/2} {tstep+5*f} {vcm+d5/2} {tstep+5*f+tedge} {vcm+d6/2}
++ {tstep+6*f} {vcm+d6/2} {tstep+6*f+tedge} {vcm+d7/2} {tstep+7*f} {vcm+d7/2} {tstep+7*f+tedge} {vcm+d8/2})
+vin vin_src 0 pwl(0 {vcm}
++ {tstep} {vcm} {tstep+tedge} {vcm-d1/2} {tstep+f} {vcm-d1/2} {tstep+f+tedge} {vcm-d2/2}
++ {tstep+2*f} {vcm-d2/2} {tstep+2*f+tedge} {vcm-d3/2} {tstep+3*f} {vcm-d3/2} {tstep+3*f+tedge} {vcm-d4/2}
++ {tstep+4*f} {vcm-d4/2} {tstep+4*f+tedge} {vcm-d5/2} {tstep+5*f} {vcm-d5/2} {tstep+5*f+tedge} {vcm-d6/2}
++ {tstep+6*f} {vcm-d6/2} {tstep+6*f+tedge} {vcm-d7/2} {tstep+7*f} {vcm-d7/2} {tstep+7*f+tedge} {vcm-d8/2})
+
+.control
+set num_threads=1
+save v(eoc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.top_p) v(xdut.top_n) v(vcm) v(vdd)
+
+* 5 + 104 + 8 x 12 periods and one more for the last code
+tran 100p 1.7167u
+
+* codes, read half a period after each eoc
+let inputs = (-0.55, -0.41, -0.24, -0.07, 0.05, 0.21, 0.38, 0.56)
+let k = 1
+while k <= 8
+  meas tran teoc when v(eoc)=0.6 rise=$&k
+  let tread = teoc + 4.1667n
+  let code = 0
+  let bit = 0
+  while bit < 10
+    meas tran level find v(code$&bit) at=$&tread
+    if level > 0.5
+      let code = code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  let input = inputs[k-1]
+  echo "conversion $&k $&input $&code $&teoc"
+  let k = k + 1
+end
+
+* power over the eight frames, controller apart
+let tfirst = 109/120e6
+let tlast = 205/120e6
+let pvdd = -v(vdd)*i(vdd)
+let prefs = -0.9*i(vrp) - 0.3*i(vrn) - 0.6*i(vcm)
+meas tran pa avg pvdd from=$&tfirst to=$&tlast
+meas tran pr avg prefs from=$&tfirst to=$&tlast
+let power = (pa + pr)*1000
+echo "power_mw = $&power"
+
+* top plates against vcm at the end of the first preset (edge 5 + 25)
+let tpreset = 30/120e6
+let top_dp = v(xdut.top_p) - v(vcm)
+let top_dn = v(xdut.top_n) - v(vcm)
+meas tran vtp find top_dp at=$&tpreset
+meas tran vtn find top_dn at=$&tpreset
+let preset_p = vtp/1.171875m
+let preset_n = vtn/1.171875m
+echo "preset_top_p_lsb = $&preset_p"
+echo "preset_top_n_lsb = $&preset_n"
+.endc
+.end

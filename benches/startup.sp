@@ -1,0 +1,50 @@
+eskar startup bench: booster from power-up with the controller held in reset
+.include $ROOT/spice/eskar_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vdd})
+
+* references through rref, no decoupling beyond the array
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrefp {rref}
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrefn {rref}
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm {rref}
+rip vcm vip {rsource}
+rin vcm vin {rsource}
+
+* the clock starts once the supply is up, first rising edge half a period later
+.param tper={1/fclk} tfirst={100n+0.5/fclk}
+vclk clk_src 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {0.5*tper-tedge} {tper})
+rclk clk_src clk 50
+
+* reset as the controller holds it: top_rst high, track and every up and dn low
+vzero zero 0 0
+xbtr track zero vddd 0 sg13g2_buf_1
+xbrst top_rst vddd vddd 0 sg13g2_buf_1
+xbz lo zero vddd 0 sg13g2_buf_1
+
+xdut vip vin vrefp vrefn vcm clk track top_rst
++ lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo
++ cmp cmpb vdd 0 eskar_core
+
+.control
+set num_threads=1
+save v(xdut.xsampler.vb)
+tran 50p 370n
+let vb = v(xdut.xsampler.vb)
+
+* final level over the last two periods, then the last time vb left the 2% band
+meas tran vfinal avg vb from=353.3n to=370n
+let err = abs(vb - vfinal)
+let band = 0.02*vfinal
+meas tran tlast when err=$&band cross=last from=100n to=353n
+let first = 100e-9 + 0.5/120e6
+let count = ceil((tlast - first)*120e6)
+echo "cycles = $&count"
+echo "boost_v = $&vfinal"
+.endc
+.end

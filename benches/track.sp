@@ -1,0 +1,63 @@
+eskar track bench: full-scale input step at the start of the tracking cycle
+.include $ROOT/spice/eskar_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies ramp up so that the booster starts from a defined state
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
+
+* references through rref, no decoupling beyond the array
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrefp {rref}
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrefn {rref}
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm {rref}
+
+* clock edges rise at 25 ns plus whole periods, the tracking cycle is cycle 12
+.param tper={1/fclk} tstart=25n tb=0.1n
+.param ttrack={tstart+12*tper+tctrl-tb}
+vclk clk_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {0.5*tper-tedge} {tper})
+rclk clk_src clk 50
+
+* input at -0.6 V before tracking, +0.6 V from its start
+vip vip_src 0 pwl(0 0.3 {ttrack} 0.3 {ttrack+tedge} 0.9)
+vin vin_src 0 pwl(0 0.9 {ttrack} 0.9 {ttrack+tedge} 0.3)
+rip vip_src vip {rsource}
+rin vin_src vin {rsource}
+
+* controls through kit buffers, reset cycle before tracking
+vtr track_in 0 pwl(0 0 {ttrack} 0 {ttrack+tedge} {vdd} {ttrack+tper} {vdd} {ttrack+tper+tedge} 0)
+vtrst trst_in 0 pwl(0 0 20n {vdd} {ttrack} {vdd} {ttrack+tedge} 0)
+vzero zero 0 0
+xbtr track track_in vddd 0 sg13g2_buf_1
+xbrst top_rst trst_in vddd 0 sg13g2_buf_1
+xbz lo zero vddd 0 sg13g2_buf_1
+
+xdut vip vin vrefp vrefn vcm clk track top_rst
++ lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo
++ cmp cmpb vdd 0 eskar_core
+
+.control
+set num_threads=1
+save v(track) v(xdut.bp_p5) v(xdut.top_p) v(xdut.bp_n5) v(xdut.top_n) v(xdut.xsampler.vb)
+tran 20p 137n
+let across = (v(xdut.bp_p5) - v(xdut.top_p)) - (v(xdut.bp_n5) - v(xdut.top_n))
+let vh = vecmax(v(track))/2
+
+* settling of the voltage across the msb capacitors, from track at the core pin
+* The top switches begin to open before track crosses half supply, so tracking ends 0.2 ns earlier.
+meas tran trise when v(track)=$&vh rise=1
+meas tran tfall when v(track)=$&vh fall=1
+let tend = tfall - 0.2e-9
+meas tran vfinal find across at=$&tend
+let err = abs(across - vfinal)
+meas tran tsettle when err=0.586m cross=last from=$&trise to=$&tend
+let settle = (tsettle - trise)*1e9
+echo "settle_ns = $&settle"
+
+meas tran vboost find v(xdut.xsampler.vb) at=$&trise
+echo "boost_v = $&vboost"
+.endc
+.end

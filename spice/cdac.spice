@@ -1,0 +1,180 @@
+* split capacitor dac, both sides
+.subckt cdac top_p mid_p top_n mid_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
++ bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 vss
+
+* every unit is its own instance so that each takes its own mismatch draw
+* 2.6 um x 2.6 um gives 10.6 fF typical, 9.5 fF bcs, 11.6 fF wcs
+* top plate (plus) faces the floating node, bottom plate (minus) the driven one
+
+* P side msb segment
+xcp_m0_0 top_p bp_p0 cap_cmim w=2.6u l=2.6u
+xcp_m1_0 top_p bp_p1 cap_cmim w=2.6u l=2.6u
+xcp_m2_0 top_p bp_p2 cap_cmim w=2.6u l=2.6u
+xcp_m2_1 top_p bp_p2 cap_cmim w=2.6u l=2.6u
+xcp_m3_0 top_p bp_p3 cap_cmim w=2.6u l=2.6u
+xcp_m3_1 top_p bp_p3 cap_cmim w=2.6u l=2.6u
+xcp_m3_2 top_p bp_p3 cap_cmim w=2.6u l=2.6u
+xcp_m3_3 top_p bp_p3 cap_cmim w=2.6u l=2.6u
+xcp_m4_0 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_1 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_2 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_3 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_4 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_5 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_6 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m4_7 top_p bp_p4 cap_cmim w=2.6u l=2.6u
+xcp_m5_0 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_1 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_2 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_3 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_4 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_5 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_6 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_7 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_8 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_9 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_10 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_11 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_12 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_13 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_14 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+xcp_m5_15 top_p bp_p5 cap_cmim w=2.6u l=2.6u
+
+* P side bridge, top plate on mid to keep the bottom-plate stray off mid
+xcp_b mid_p top_p cap_cmim w=2.6u l=2.6u
+
+* P side lsb segment
+xcp_l1_0 mid_p bl_p1 cap_cmim w=2.6u l=2.6u
+xcp_l2_0 mid_p bl_p2 cap_cmim w=2.6u l=2.6u
+xcp_l2_1 mid_p bl_p2 cap_cmim w=2.6u l=2.6u
+xcp_l3_0 mid_p bl_p3 cap_cmim w=2.6u l=2.6u
+xcp_l3_1 mid_p bl_p3 cap_cmim w=2.6u l=2.6u
+xcp_l3_2 mid_p bl_p3 cap_cmim w=2.6u l=2.6u
+xcp_l3_3 mid_p bl_p3 cap_cmim w=2.6u l=2.6u
+xcp_l4_0 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_1 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_2 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_3 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_4 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_5 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_6 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l4_7 mid_p bl_p4 cap_cmim w=2.6u l=2.6u
+xcp_l5_0 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_1 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_2 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_3 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_4 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_5 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_6 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_7 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_8 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_9 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_10 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_11 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_12 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_13 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_14 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+xcp_l5_15 mid_p bl_p5 cap_cmim w=2.6u l=2.6u
+
+* N side msb segment
+xcn_m0_0 top_n bp_n0 cap_cmim w=2.6u l=2.6u
+xcn_m1_0 top_n bp_n1 cap_cmim w=2.6u l=2.6u
+xcn_m2_0 top_n bp_n2 cap_cmim w=2.6u l=2.6u
+xcn_m2_1 top_n bp_n2 cap_cmim w=2.6u l=2.6u
+xcn_m3_0 top_n bp_n3 cap_cmim w=2.6u l=2.6u
+xcn_m3_1 top_n bp_n3 cap_cmim w=2.6u l=2.6u
+xcn_m3_2 top_n bp_n3 cap_cmim w=2.6u l=2.6u
+xcn_m3_3 top_n bp_n3 cap_cmim w=2.6u l=2.6u
+xcn_m4_0 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_1 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_2 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_3 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_4 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_5 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_6 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m4_7 top_n bp_n4 cap_cmim w=2.6u l=2.6u
+xcn_m5_0 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_1 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_2 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_3 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_4 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_5 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_6 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_7 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_8 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_9 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_10 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_11 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_12 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_13 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_14 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+xcn_m5_15 top_n bp_n5 cap_cmim w=2.6u l=2.6u
+
+* N side bridge, top plate on mid to keep the bottom-plate stray off mid
+xcn_b mid_n top_n cap_cmim w=2.6u l=2.6u
+
+* N side lsb segment
+xcn_l1_0 mid_n bl_n1 cap_cmim w=2.6u l=2.6u
+xcn_l2_0 mid_n bl_n2 cap_cmim w=2.6u l=2.6u
+xcn_l2_1 mid_n bl_n2 cap_cmim w=2.6u l=2.6u
+xcn_l3_0 mid_n bl_n3 cap_cmim w=2.6u l=2.6u
+xcn_l3_1 mid_n bl_n3 cap_cmim w=2.6u l=2.6u
+xcn_l3_2 mid_n bl_n3 cap_cmim w=2.6u l=2.6u
+xcn_l3_3 mid_n bl_n3 cap_cmim w=2.6u l=2.6u
+xcn_l4_0 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_1 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_2 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_3 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_4 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_5 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_6 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l4_7 mid_n bl_n4 cap_cmim w=2.6u l=2.6u
+xcn_l5_0 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_1 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_2 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_3 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_4 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_5 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_6 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_7 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_8 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_9 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_10 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_11 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_12 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_13 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_14 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+xcn_l5_15 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
+
+* estimated wire loads until the array is drawn
+* top: 45 um of routing over the array plus the comparator lead
+xw_top_p top_p vss cparasitic c=15f
+xw_top_n top_n vss cparasitic c=15f
+* mid: a short stub held well below the 1 fF budget, switch junction included in the sampler
+xw_mid_p mid_p vss cparasitic c=0.4f
+xw_mid_n mid_n vss cparasitic c=0.4f
+* bottom plates: metal5 plate to substrate about 0.1 fF a unit plus 2 fF of routing to the driver
+xw_bp_p0 bp_p0 vss cparasitic c=2.1f
+xw_bp_p1 bp_p1 vss cparasitic c=2.1f
+xw_bp_p2 bp_p2 vss cparasitic c=2.2f
+xw_bp_p3 bp_p3 vss cparasitic c=2.4f
+xw_bp_p4 bp_p4 vss cparasitic c=2.8f
+xw_bp_p5 bp_p5 vss cparasitic c=3.6f
+xw_bl_p1 bl_p1 vss cparasitic c=2.1f
+xw_bl_p2 bl_p2 vss cparasitic c=2.2f
+xw_bl_p3 bl_p3 vss cparasitic c=2.4f
+xw_bl_p4 bl_p4 vss cparasitic c=2.8f
+xw_bl_p5 bl_p5 vss cparasitic c=3.6f
+xw_bp_n0 bp_n0 vss cparasitic c=2.1f
+xw_bp_n1 bp_n1 vss cparasitic c=2.1f
+xw_bp_n2 bp_n2 vss cparasitic c=2.2f
+xw_bp_n3 bp_n3 vss cparasitic c=2.4f
+xw_bp_n4 bp_n4 vss cparasitic c=2.8f
+xw_bp_n5 bp_n5 vss cparasitic c=3.6f
+xw_bl_n1 bl_n1 vss cparasitic c=2.1f
+xw_bl_n2 bl_n2 vss cparasitic c=2.2f
+xw_bl_n3 bl_n3 vss cparasitic c=2.4f
+xw_bl_n4 bl_n4 vss cparasitic c=2.8f
+xw_bl_n5 bl_n5 vss cparasitic c=3.6f
+
+.ends cdac
