@@ -2,10 +2,18 @@ SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl rtl-test convert test pending clean
+.PHONY: all deps rtl rtl-test convert test review review-r2 review-r4 review-r5 clean
 
-all: rtl convert
+all: deps rtl convert
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # controller
 build/rtl/eskar_ctrl.vvp: rtl/eskar_ctrl.sv tb/eskar_ctrl_cosim.sv
@@ -21,14 +29,31 @@ rtl: build/rtl/eskar_ctrl.vvp
 rtl-test: build/rtl/eskar_ctrl_tb.vvp
 	vvp -n $<
 
-# main job
-convert: rtl
+# main job: calibrate and convert on transistors
+convert: deps rtl
 	signoff sim signoff/eskar.toml convert --corner $(CORNER)
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/eskar.toml
-	@echo "signoff/pending:"; cat signoff/pending
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# design review runs, results recorded in doc/design_review.rst
+review: review-r2 review-r4 review-r5
+
+review-r2: deps rtl
+	ESKAR_TOP_RST_DELAY=0.5e-9 signoff sim signoff/eskar.toml calibrate --corner slow
+
+review-r4: deps rtl
+	ESKAR_DRAW_SIGMA=0 signoff sim signoff/eskar.toml calibrate --corner tt
+
+review-r5: deps
+	rm -rf build/review-r5
+	mkdir -p build/review-r5
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review-r5
+	cd build/review-r5 && patch -p1 < tests/faults/narrow_top_switch.patch
+	cd build/review-r5 && signoff sim signoff/eskar.toml track --corner slow
 
 clean:
 	rm -rf build

@@ -33,7 +33,8 @@ def environment():
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "seed": int(os.environ["SIGNOFF_SEED"]),
+            # a nominal run (no mismatch sample) has an empty seed and draws with seed 0
+            "seed": int(os.environ["SIGNOFF_SEED"] or 0),
             "fclk": float(os.environ["SIGNOFF_FCLK"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
         }
@@ -73,8 +74,9 @@ vip vip_src 0 {{vcm}}
 vin vin_src 0 {{vcm}}
 .control
 set num_threads=1
+set xtrtol=7
 save v(xdut.top_p) v(xdut.top_n) v(top_rst)
-tran 100p {stop:.6e}
+tran 0.5n {stop:.6e} uic
 wrdata calibrate.dat v(xdut.top_p)-v(xdut.top_n) v(top_rst)
 .endc
 .end

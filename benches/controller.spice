@@ -3,7 +3,7 @@
 .subckt controller clk rst_n rep0 rep1 cmp track top_rst up0 up1 up2 up3 up4 up5 up6 up7 up8 up9
 + up10 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 code0 code1 code2 code3 code4 code5 code6
 + code7 code8 code9 eoc cal_done cal_error vddd vss
-+ vlevel=1.2 tbuf=78p
++ vlevel=1.2 tbuf=78p top_rst_delay=0
 
 * input bridges
 * one threshold at mid-supply, so that a slow edge never reads as unknown
@@ -24,7 +24,11 @@ artl [d_clk d_rst_n d_cmp d_rep0 d_rep1] [d_track d_top_rst d_up0 d_up1 d_up2 d_
 
 * output bridges
 .model ctrl_out dac_bridge out_low=0 out_high={vlevel} t_rise=50p t_fall=50p
-acontrols [d_track d_top_rst d_up0 d_up1 d_up2 d_up3 d_up4 d_up5 d_up6 d_up7 d_up8 d_up9 d_up10
+* extra top_rst delay for the release race check, 1 fs when unused
+.model ctrl_late d_buffer rise_delay={1f+top_rst_delay} fall_delay={1f+top_rst_delay}
+alate d_top_rst d_top_rst_late ctrl_late
+
+acontrols [d_track d_top_rst_late d_up0 d_up1 d_up2 d_up3 d_up4 d_up5 d_up6 d_up7 d_up8 d_up9 d_up10
 + d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9 d_dn10
 + ] [a_track a_top_rst a_up0 a_up1 a_up2 a_up3 a_up4 a_up5 a_up6 a_up7 a_up8 a_up9 a_up10 a_dn0
 + a_dn1 a_dn2 a_dn3 a_dn4 a_dn5 a_dn6 a_dn7 a_dn8 a_dn9 a_dn10

@@ -7,6 +7,7 @@ eskar convert bench: calibrate, then convert eight dc inputs
 * rst_n rises at 4.5 periods, so the controller sees it at edge 5
 * the first frame tracks at edge 5 + 104 (16 wait and 88 calibration cycles)
 .param trst={4.5/fclk}
+.param top_rst_delay=0
 .param tframe={(5+104)/fclk}
 .param tstep={tframe-1/fclk+1n}
 
@@ -26,11 +27,14 @@ vin vin_src 0 pwl(0 {vcm}
 
 .control
 set num_threads=1
+* xspice would cut trtol to 1 and triple the time points for no gain in accuracy
+set xtrtol=7
 save v(eoc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.top_p) v(xdut.top_n) v(vcm) v(vdd)
 
 * 5 + 104 + 8 x 12 periods and one more for the last code
-tran 100p 1.7167u
+* the operating point of the clocked core with its controller does not converge, so it powers up from zero
+tran 0.5n 1.7167u uic
 
 * codes, read half a period after each eoc
 let inputs = (-0.55, -0.41, -0.24, -0.07, 0.05, 0.21, 0.38, 0.56)

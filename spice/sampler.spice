@@ -19,7 +19,7 @@ xbra pa pb vb vb sg13_lv_pmos w=3u l=0.13u ng=3
 xbrb pb pa vb vb sg13_lv_pmos w=3u l=0.13u ng=3
 xcda pa vss cap_cmim w=6.5u l=6.5u
 xcdb pb vss cap_cmim w=6.5u l=6.5u
-xcres vb vss cap_cmim w=14u l=14u  $ about 300 fF, under 8% droop when the top gates switch
+xcres vb vss cap_cmim w=14u l=14u  $ about 300 fF, so the top gates take a few percent of vb
 
 * restore switches
 * Their gates come from a second, lightly loaded pump with nearly twice the swing, because 0.55 vdd is
@@ -43,7 +43,7 @@ xd1n d1 track vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xd1p d1 track vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xd2n t1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xd2p t1 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xd3n d2 t1 vss vss sg13_lv_nmos w=0.3u l=0.4u  $ long channels set the step of about 0.3 ns ng=1
+xd3n d2 t1 vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1  $ long channels set steps of about 0.3 ns
 xd3p d2 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.4u ng=1
 xd4n t2 d2 vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1
 xd4p t2 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.4u ng=1
@@ -105,8 +105,8 @@ xt13 tpg tsb cap_cmim w=2u l=2u
 xt14 tqg ts cap_cmim w=2u l=2u
 * clamps keep the pmos nodes within 1.5 V of vb
 xt15 vdd vdd tpg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xt17 vdd vdd tp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xt16 vdd vdd tqg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xt17 vdd vdd tp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * charging gate driver, 0 to vb, high while hold is high
 xc1 cn busy vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ slow fall, so the latch turns xc3 off first
@@ -124,8 +124,8 @@ xc12 cqm busy vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xc13 cpg busy cap_cmim w=2u l=2u
 xc14 cqg hold cap_cmim w=2u l=2u
 xc15 vdd vdd cpg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xc17 vdd vdd cp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xc16 vdd vdd cqg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xc17 vdd vdd cp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * top plate and mid switches
 xtsp top_p tg vcm vss sg13_lv_nmos w=4u l=0.13u ng=4  $ 256 ohm at slow, 0.09 ns with 360 fF
@@ -138,7 +138,7 @@ xmsn mid_n tg vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * Two capacitors are charged to vdd apart and stacked in series while tracking, as in the improved
 * bootstrapped switch of "A radiation hardened 16-bit 25 MS/s pipeline ADC", section 2.1, so the gate
 * load Cg costs less drive (gate = vip + 2 vdd / (1 + Cg/C3 + Cg/C4)). C3 and C4 give 1.03 V of gate
-* drive at slow and 1.30 V at ff, 1.32 V, wcs caps.
+* drive at slow and 1.21 V at ff, 1.32 V, wcs caps.
 xpc3 py3 px3 cap_cmim w=4.4u l=4.4u
 xpc4 py4 px4 cap_cmim w=7.3u l=7.3u
 xpa1 px3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -154,9 +154,9 @@ xpa10 pp bs px4 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpa11 pp gp px4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpa12 gp vdd pd vss sg13_lv_nmos w=4u l=0.13u ng=2  $ wide cascode, weak xpa13, so pd stays up while the gate falls
 xpa13 pd bsb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpa14 pd pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * The precharge lifts the gate to vdd less a threshold before the stack closes. Without it px4 is
 * pulled 0.4 V below ground by the charge that the gate takes, and the devices on it see 1.7 V.
+xpa14 pd pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input switches, p side
 * 0.4 um for each 10.6 fF unit, Ron C of 0.05 ns at slow for every bit
