@@ -2,8 +2,9 @@ eskar msb_settle bench: m5 from vcm to the references and back
 .include $ROOT/spice/eskar_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies ramp up so that the booster starts from a defined state
+vdd vdd 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vdd})
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrefp {rref}
 vrn vrn_src 0 {vrefn}

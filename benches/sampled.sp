@@ -47,6 +47,7 @@ tran 20p 137n
 let vh = vecmax(v(track))/2
 meas tran trise when v(track)=$&vh rise=1
 meas tran tfall when v(track)=$&vh fall=1
+* control lines cannot read .param values, so dv (0.3 V) is repeated here
 let tbegin = trise + 2.5e-9
 meas tran qp integ i(vip) from=$&tbegin to=$&tfall
 meas tran qn integ i(vin) from=$&tbegin to=$&tfall

@@ -42,6 +42,7 @@ meas tran vfinal avg vb from=353.3n to=370n
 let err = abs(vb - vfinal)
 let band = 0.02*vfinal
 meas tran tlast when err=$&band cross=last from=100n to=353n
+* fclk is 120 MHz at every corner, repeated here because control lines cannot read .param values
 let first = 100e-9 + 0.5/120e6
 let count = ceil((tlast - first)*120e6)
 echo "cycles = $&count"

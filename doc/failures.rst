@@ -41,3 +41,86 @@ Noise bench stopped with "timestep too small"
    The 1 kH feed inductors that hold the frozen copy made the transient
    stiff at slow and fast. The transient now runs with 1 nH, and the
    inductors are altered to 1 kH before ``.noise``.
+
+Sampler
+-------
+
+Booster did not restore at 1.08 V
+   The cross-coupled NMOS restore switches of the booster had a gate swing
+   of 0.55 vdd, below their threshold at 1.08 V. A second, lightly loaded
+   pump with nearly twice the swing now drives the restore gates.
+
+Rectifier pair latched in a wrong state
+   A cross-coupled PMOS pair driving the rectifier gates settled in a wrong
+   DC state. The rectifiers are gated from the opposite pump node and were
+   widened.
+
+Boosted level of 2.41 V
+   Without a divider the booster reached 2.41 V at ff, 1.32 V with wcs
+   capacitors, beyond the 1.5 V rule on the top-plate switches. MIM divider
+   capacitors set the pump swing to about 0.55 vdd, so the level is 2.0 V
+   there.
+
+Start-up of 20 cycles at slow
+   Small pump capacitors charged the reservoir too slowly. 8 um x 8 um pump
+   capacitors and a 14 um x 14 um reservoir bring it to 10 cycles.
+
+Bootstrap capacitor pulled below ground
+   The bottom of the second bootstrap capacitor floated at the start of
+   tracking and was pulled 0.4 V below ground, putting 1.75 V across
+   devices at ff. Anchoring it with enable-gated switches deadlocked at
+   slow. The switch gate is now precharged to vdd less a threshold between
+   ``hold`` falling and the bootstrap closing.
+
+Gate drive fell to 0.95 V at slow
+   A PMOS charger gated by the switch gate dumped charge while the gate
+   lagged. An NMOS cascode charger put 1.75 V across devices at ff. The
+   precharge above cured the lag, so the PMOS charger was kept.
+
+Gate drive overshoot to 1.59 V at ff
+   After the precharge the bootstrapped gate overshot. The two bootstrap
+   capacitors were reduced to 4.4 um and 7.3 um squares.
+
+Boosted gate drivers conducted from the boosted level to ground
+   The keepers of the 0 to boosted-level drivers latched into a state that
+   pulled the boosted level down 0.6 V in one cycle, and a lower bias put
+   1.7 V across devices at ff. A cross-coupled level shifter flipped by
+   small coupling capacitors, with clamps that hold its nodes within 1.5 V
+   of the boosted level, replaced it.
+
+Track bench read 8.31 ns
+   The final value was taken after the top-plate switches had started to
+   open. The window now ends 0.2 ns before ``track`` crosses half supply.
+
+Boosted level of 3.56 V from a DC operating point
+   The booster's nodes float, so an operating point with DC supplies left
+   them at an arbitrary level. Benches now ramp the supply or power up from
+   zero.
+
+Controller and co-simulation
+----------------------------
+
+Output vector garbled
+   One 37-bit d_cosim output vector gave wrong outputs, because the Icarus
+   interface carries at most 32 bits a port and maps the first node to the
+   leftmost bit. The wrapper has two output vectors (24 controls and 13
+   status bits) declared with ascending ranges.
+
+Path of the built controller lost
+   ngspice lowers the case of the d_cosim path and does not expand
+   ``$ROOT`` in it. Benches run under signoff get the file linked, and the
+   calibrate bench links ``$root`` to the project in its run folder.
+
+Correction accumulated one cycle late
+   The first RTL accumulated the correction on bit steps 2 to 5 instead of
+   1 to 4. The testbench's eight conversions catch it.
+
+Operating point of the whole circuit
+   With the controller co-simulated, gmin and source stepping failed and the
+   transient operating point stopped with "timestep too small". The
+   whole-circuit benches power up from zero (``uic``), which the reset and
+   the 16-cycle wait cover.
+
+Whole-circuit transient three times slower than needed
+   XSPICE devices make ngspice cut ``trtol`` from 7 to 1. The benches set
+   ``xtrtol`` to 7, which nearly halved the time points of a 200 ns run.

@@ -11,8 +11,9 @@ xck3n ckbb cka vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xck3p ckbb cka vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * booster
-* The divider caps hold the pump swing to about 0.55 vdd. vb settles at 1.70 V at slow and 2.06 V at
-* ff, 1.32 V with wcs caps, so the top switches keep their gate within 1.5 V of vcm.
+* The divider caps hold the pump swing to about 0.55 vdd. vb settles at 1.67 V at slow, 1.84 V at tt,
+* 2.00 V at fast and 2.02 V at ff, 1.32 V with wcs caps, so the top switches keep their gate within
+* 1.5 V of vcm.
 xcpa pa cka cap_cmim w=8u l=8u
 xcpb pb ckbb cap_cmim w=8u l=8u
 xbra pa pb vb vb sg13_lv_pmos w=3u l=0.13u ng=3
