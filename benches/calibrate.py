@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from eskar.calibration import expected_dmis, half_lsb_volts, worst_code_error  # noqa: E402
@@ -121,9 +121,12 @@ def read_waves(path):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def release_edges(time, top_rst, vdd, count):
+def release_edges(time, top_rst, vdd, count, after):
     high = top_rst > vdd / 2
     falls = np.nonzero(high[:-1] & ~high[1:])[0]
+
+    # the power-up from zero can glitch top_rst before the reset is released
+    falls = falls[time[falls + 1] > after]
     if falls.size != count:
         fail(f"expected {count} releases of top_rst, found {falls.size}")
     return time[falls + 1]
@@ -163,7 +166,7 @@ def main():
     results = controller_results(text)
     time, difference, top_rst = read_waves(run["dir"] / "calibrate.dat")
     period = 1 / run["fclk"]
-    releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS))
+    releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS), 5 * period)
     expected, half_lsb, offset = expected_codes(time, difference, releases, period)
     measured = {name: results[f"d_mis_{name}"] for name in CAPACITORS}
 

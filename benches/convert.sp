@@ -5,10 +5,10 @@ eskar convert bench: calibrate, then convert eight dc inputs
 
 * timing in clock periods of 8.333 ns (fclk = 120 MHz)
 * rst_n rises at 4.5 periods, so the controller sees it at edge 5
-* the first frame tracks at edge 5 + 104 (16 wait and 88 calibration cycles)
+* the first frame tracks at edge 108, the 104th after rst_n (16 wait and 88 calibration cycles)
 .param trst={4.5/fclk}
 .param top_rst_delay=0
-.param tframe={(5+104)/fclk}
+.param tframe={108/fclk}
 .param tstep={tframe-1/fclk+1n}
 
 * inputs, each stepped in during the reset cycle before its frame
@@ -29,15 +29,14 @@ vin vin_src 0 pwl(0 {vcm}
 set num_threads=1
 * xspice would cut trtol to 1 and triple the time points for no gain in accuracy
 set xtrtol=7
-save v(eoc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(vip_src) v(vin_src) v(eoc) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.top_p) v(xdut.top_n) v(vcm) v(vdd)
 
-* 5 + 104 + 8 x 12 periods and one more for the last code
+* 108 + 8 x 12 periods and two more for the last code
 * the operating point of the clocked core with its controller does not converge, so it powers up from zero
 tran 0.5n 1.7167u uic
 
-* codes, read half a period after each eoc
-let inputs = (-0.55, -0.41, -0.24, -0.07, 0.05, 0.21, 0.38, 0.56)
+* codes, read half a period after each eoc, and the input at the sources two periods before it
 let k = 1
 while k <= 8
   meas tran teoc when v(eoc)=0.6 rise=$&k
@@ -51,14 +50,17 @@ while k <= 8
     end
     let bit = bit + 1
   end
-  let input = inputs[k-1]
+  let tinput = teoc - 16.667n
+  meas tran vpin find v(vip_src) at=$&tinput
+  meas tran vnin find v(vin_src) at=$&tinput
+  let input = vpin - vnin
   echo "conversion $&k $&input $&code $&teoc"
   let k = k + 1
 end
 
 * power over the eight frames, controller apart
-let tfirst = 109/120e6
-let tlast = 205/120e6
+let tfirst = 108/120e6
+let tlast = 204/120e6
 let pvdd = -v(vdd)*i(vdd)
 let prefs = -0.9*i(vrp) - 0.3*i(vrn) - 0.6*i(vcm)
 meas tran pa avg pvdd from=$&tfirst to=$&tlast
@@ -66,8 +68,8 @@ meas tran pr avg prefs from=$&tfirst to=$&tlast
 let power = (pa + pr)*1000
 echo "power_mw = $&power"
 
-* top plates against vcm at the end of the first preset (edge 5 + 25)
-let tpreset = 30/120e6
+* top plates against vcm at the end of the first preset (edge 29, before the release arrives)
+let tpreset = 29/120e6
 let top_dp = v(xdut.top_p) - v(vcm)
 let top_dn = v(xdut.top_n) - v(vcm)
 meas tran vtp find top_dp at=$&tpreset
