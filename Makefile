@@ -33,7 +33,7 @@ rtl-test: build/rtl/eskar_ctrl_tb.vvp
 convert: deps rtl
 	signoff sim signoff/eskar.toml convert --corner $(CORNER)
 
-test: deps rtl
+test: deps rtl rtl-test
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"

@@ -1,10 +1,13 @@
 comp_noise, input-referred noise at the start of regeneration
 
 * ngspice has no periodic noise analysis, so noise_mv is an estimate from .noise at one frozen operating point.
-* a copy of the comparator is held where regeneration starts, and its input-referred noise on the integration
-* nodes is integrated up to 1/(2 T), the noise bandwidth of integrating over the window T from the strobe to the
-* start of regeneration. T is measured at the same corner on a second copy that is clocked, and regeneration
-* is taken to start when its latch nodes have fallen 10% below the supply.
+* copies of the comparator are held where regeneration starts, and noise is integrated up to 1/(2 T), the noise
+* bandwidth of integrating over the window T from the strobe to the start of regeneration. T is measured at the
+* same corner on a clocked copy, and regeneration is taken to start when its latch nodes have fallen 10% below
+* the supply.
+* the input is static during a decision, so both parts are referred to the input by the preamplifier's gain at
+* 1 MHz. the preamplifier part is its output noise. the latch part is taken on a copy whose preamplifier outputs
+* are forced by sources, as the noise on the integration nodes referred to those outputs.
 
 .include sg13g2_stdcell.spice
 
@@ -37,12 +40,27 @@ lhold_int_n hold_int xheld.int_n 1n
 lhold_latch_p hold_latch xheld.set_b 1n
 lhold_latch_n hold_latch xheld.reset_b 1n
 
+* held latch, preamplifier outputs forced
+vclock_latch clock_latch 0 dc 0
+rclock_latch clock_latch clk_latch 50
+xlatch vcm vcm clk_latch latch_outp latch_outn vdd 0 comparator
+xload_latch_p latch_load_p latch_outp vddd 0 sg13g2_buf_1
+xload_latch_n latch_load_n latch_outn vddd 0 sg13g2_buf_1
+vforce_p force_p 0 dc {vdd/2} ac 1
+vforce_n force_n 0 dc {vdd/2}
+rforce_p force_p xlatch.pre_p 1m
+rforce_n force_n xlatch.pre_n 1m
+lforce_int_p hold_int xlatch.int_p 1n
+lforce_int_n hold_int xlatch.int_n 1n
+lforce_latch_p hold_latch xlatch.set_b 1n
+lforce_latch_n hold_latch xlatch.reset_b 1n
+
 .csparam half={vdd/2}
 .csparam start={0.9*vdd}
 
 .control
 set num_threads=1
-save xdut.strobe xdut.set_b xdut.int_p
+save xdut.strobe xdut.set_b xdut.int_p xdut.pre_p
 tran 5p 4n
 
 * integration window
@@ -50,6 +68,7 @@ meas tran strobe_rise when v(xdut.strobe)=$&half rise=1
 meas tran regeneration when v(xdut.set_b)=$&start fall=1
 meas tran int_start find v(xdut.int_p) at=$&regeneration
 meas tran latch_start find v(xdut.set_b) at=$&regeneration
+meas tran pre_start find v(xdut.pre_p) at=$&regeneration
 let window = regeneration - strobe_rise
 let bandwidth = 1/(2*window)
 let window_ns = 1e9*window
@@ -57,6 +76,7 @@ set bandwidth = $&bandwidth
 set window_ns = $&window_ns
 set int_start = $&int_start
 set latch_start = $&latch_start
+set pre_start = $&pre_start
 
 * noise at the held point
 alter vhold_int dc = $int_start
@@ -65,10 +85,28 @@ alter lhold_int_p = 1e3
 alter lhold_int_n = 1e3
 alter lhold_latch_p = 1e3
 alter lhold_latch_n = 1e3
+alter vforce_p dc = $pre_start
+alter vforce_n dc = $pre_start
+alter lforce_int_p = 1e3
+alter lforce_int_n = 1e3
+alter lforce_latch_p = 1e3
+alter lforce_latch_n = 1e3
 delete all
-noise v(xheld.int_p,xheld.int_n) vin dec 20 1k $bandwidth
-let noise_mv = 1e3*inoise_total
+ac lin 1 1meg 1meg
+let gain = mag(v(xheld.pre_p)-v(xheld.pre_n))
+set gain = $&gain
+noise v(xheld.pre_p,xheld.pre_n) vin dec 20 1k $bandwidth
+let preamp = onoise_total/$gain
+set preamp = $&preamp
+noise v(xlatch.int_p,xlatch.int_n) vforce_p dec 20 1k $bandwidth
+let latch = inoise_total/$gain
+let noise_mv = 1e3*sqrt($preamp^2 + latch^2)
+let preamp_mv = 1e3*$preamp
+let latch_mv = 1e3*latch
 echo "window_ns = $window_ns"
+echo "preamp_gain = $gain"
+echo "preamp_mv = $&preamp_mv"
+echo "latch_mv = $&latch_mv"
 echo "noise_mv = $&noise_mv"
 .endc
 

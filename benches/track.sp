@@ -41,21 +41,31 @@ xdut vip vin vrefp vrefn vcm clk track top_rst
 
 .control
 set num_threads=1
-save v(track) v(xdut.bp_p5) v(xdut.top_p) v(xdut.bp_n5) v(xdut.top_n) v(xdut.xsampler.vb)
+save v(vip_src) v(vin_src) v(track) v(xdut.bp_p5) v(xdut.top_p) v(xdut.bp_n5) v(xdut.top_n) v(xdut.xsampler.vb)
 tran 20p 137n
 let across = (v(xdut.bp_p5) - v(xdut.top_p)) - (v(xdut.bp_n5) - v(xdut.top_n))
 let vh = vecmax(v(track))/2
 
-* settling of the voltage across the msb capacitors, from track at the core pin
+* settling of the voltage across the msb capacitors, from track at the core pin, against its
+* steady state (inputs across, top plates at vcm) so that a slow top switch cannot hide in the final value
 * The top switches begin to open before track crosses half supply, so tracking ends 0.2 ns earlier.
 meas tran trise when v(track)=$&vh rise=1
 meas tran tfall when v(track)=$&vh fall=1
 let tend = tfall - 0.2e-9
 meas tran vfinal find across at=$&tend
-let err = abs(across - vfinal)
-meas tran tsettle when err=0.586m cross=last from=$&trise to=$&tend
-let settle = (tsettle - trise)*1e9
-echo "settle_ns = $&settle"
+meas tran vpin find v(vip_src) at=$&tend
+meas tran vnin find v(vin_src) at=$&tend
+let vsteady = vpin - vnin
+let err = abs(across - vsteady)
+let error_lsb = abs(vfinal - vsteady)/1.171875m
+echo "track_error_lsb = $&error_lsb"
+if error_lsb < 0.5
+  meas tran tsettle when err=0.586m cross=last from=$&trise to=$&tend
+  let settle = (tsettle - trise)*1e9
+  echo "settle_ns = $&settle"
+else
+  echo "not settled: the sample is $&error_lsb LSB from its steady state when tracking ends"
+end
 
 meas tran vboost find v(xdut.xsampler.vb) at=$&trise
 echo "boost_v = $&vboost"

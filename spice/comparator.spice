@@ -17,13 +17,30 @@ xbuffer4_p clk4 clk3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbuffer5_n strobe clk4 vss vss sg13_lv_nmos w=3u l=0.13u
 xbuffer5_p strobe clk4 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
+* preamplifier bias
+* the tail follows a resistor from vdd, and the loads are the same rhigh, so the output drop tracks across corners
+xbias_r vdd bias vss rhigh w=0.5u l=50u
+xbias bias bias vss vss sg13_lv_nmos w=2u l=1u
+xpre_tail pre_tail bias vss vss sg13_lv_nmos w=16u l=1u ng=8
+
+* preamplifier
+* a static pair draws the same channel charge from the top plates in reset and in evaluation, so the strobe
+* kicks only the preamplifier outputs, and the cascodes keep that kick off the top plates
+* offset: 3.9 mV um / sqrt(24 um x 0.5 um) is 1.1 mV a device and 1.6 mV for the pair
+xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=24u l=0.5u ng=12
+xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=24u l=0.5u ng=12
+xpre_cas_p pre_n vdd pre_x_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpre_cas_n pre_p vdd pre_x_p vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpre_load_p vdd pre_n vss rhigh w=1u l=7.4u
+xpre_load_n vdd pre_p vss rhigh w=1u l=7.4u
+* the output pole limits the noise bandwidth and still settles within the dac window
+xpre_pole_p pre_n vss cap_cmim w=5u l=5u
+xpre_pole_n pre_p vss cap_cmim w=5u l=5u
+
 * strongarm latch
-xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* offset: 3.9 mV um / sqrt(24 um x 0.5 um) is 1.1 mV a device and 1.6 mV for the pair, and the
-* latch pairs referred to the input bring the estimate to about 2 mV sigma
-* l=0.5u also holds the kit's 2 nm length mismatch below 0.5% of beta
-xinput_p int_p inp tail vss sg13_lv_nmos w=24u l=0.5u ng=12
-xinput_n int_n inn tail vss sg13_lv_nmos w=24u l=0.5u ng=12
+xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xinput_p int_p pre_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xinput_n int_n pre_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xlatch_np set_b reset_b int_p vss sg13_lv_nmos w=4u l=0.13u ng=2
 xlatch_nn reset_b set_b int_n vss sg13_lv_nmos w=4u l=0.13u ng=2
 xlatch_pp set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
@@ -32,9 +49,6 @@ xprecharge_sp set_b strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprecharge_sn reset_b strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprecharge_ip int_p strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprecharge_in int_n strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
-* about 150 fF on each integration node lengthens integration, and that sets the noise
-xintegrate_p int_p vss cap_cmim w=10u l=10u
-xintegrate_n int_n vss cap_cmim w=10u l=10u
 
 * latch buffers
 * both latch nodes see identical inverters, because the sr latch gates load them unequally by their state
