@@ -55,8 +55,11 @@ row whose cover belongs to later work says so.
      - medium
      - ``track`` measures the voltage across the MSB capacitors. The
        top-plate switches are sized for Ron x C below 0.25 ns.
-     - ``track`` at every corner; ``make review-r5`` applies a deliberately
-       narrow top-plate switch to a copy and must fail the row.
+     - ``track`` at every corner, against the steady state of the
+       voltage across the capacitors. ``make review-r5`` applies a
+       deliberately narrow top-plate switch (0.15 um wide, 0.4 um long) to a
+       copy. At slow its sample ends 104 LSB from the steady state, so the
+       row gets no value and fails.
    * - R6
      - One quantization per residue leaves 45% of draws below 56 dB at 85 C.
      - high

@@ -124,3 +124,15 @@ Operating point of the whole circuit
 Whole-circuit transient three times slower than needed
    XSPICE devices make ngspice cut ``trtol`` from 7 to 1. The benches set
    ``xtrtol`` to 7, which nearly halved the time points of a 200 ns run.
+
+Benches
+-------
+
+Track bench passed a broken top-plate switch
+   The first track bench took its final value at the end of tracking. With
+   a top-plate switch far too narrow to hold the top plates, the voltage
+   across the capacitors ended 104 LSB short of its steady state, yet it
+   sat still near the end, so the bench reported 8.1 ns and passed. The
+   bench now measures against the steady state (the inputs across the
+   capacitors, the top plates at VCM) and prints no figure when the sample
+   is not within 0.5 LSB of it at the end of tracking.
