@@ -42,6 +42,41 @@ Noise bench stopped with "timestep too small"
    stiff at slow and fast. The transient now runs with 1 nH, and the
    inductors are altered to 1 kH before ``.noise``.
 
+Kickback offset that followed the DAC state
+   In the whole circuit the calibration codes saturated at -31.5. When the
+   strobe rose, the large StrongARM input pair drew about 30 fC of channel
+   charge from the floating top plates, a common-mode kick of about
+   -55 mV. The bottom plates sit behind unequal driver resistances (PMOS to
+   VREF+, NMOS to VREF-), so part of that kick became differential, up to
+   10 mV with a sign set by the DAC state, and the comparator decided
+   against inputs of +3.7 mV. A static preamplifier with cascoded outputs
+   now isolates the top plates. The leftover state-dependent offset is
+   0.15 mV at the fast corner, and the comparator's power rose from 97 uW
+   to 157 uW at tt.
+
+Preamplifier bias drew 180 uA
+   The first bias resistor was rppd at about 21 kohm. An rhigh resistor of
+   about 136 kohm sets 5 uA, mirrored to a 100 uA tail at tt.
+
+Preamplifier output pole lagged the top plates
+   A 37 fF output pole gave a 0.8 ns time constant at slow. About 16 fF,
+   with more tail current to hold the noise, moves the pole near 0.9 GHz.
+
+Noise estimate of 2.5 mV with the preamplifier
+   The noise bench divided by the gain at each frequency, which rises above
+   the preamplifier pole. It now refers the preamplifier's output noise and
+   a latch-only copy to the input by the preamplifier's gain at 1 MHz.
+
+Precharge pumped a latch node to 1.497 V
+   Without integration capacitors the fast precharge pushed ``reset_b`` to
+   the stress limit at ff, 1.32 V. About 15 fF on each integration node
+   holds it to 1.447 V.
+
+Longer cascode carried more kick
+   An 8u/0.3u cascode passed more of the latch kick through its
+   drain-source capacitance than a 2u/0.13u one (-0.27 mV against
+   -0.15 mV at fast), so the short one was kept.
+
 Sampler
 -------
 
