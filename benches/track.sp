@@ -26,16 +26,22 @@ vin vin_src 0 pwl(0 0.9 {ttrack} 0.9 {ttrack+tedge} 0.3)
 rip vip_src vip {rsource}
 rin vin_src vin {rsource}
 
-* controls through kit buffers, reset cycle before tracking
+* controls through kit buffers, as in a conversion: the top switches open at edge 8, m5 moves the top
+* plates in two bit cycles (edges 9 and 10), the reset cycle closes the switches again (edge 11) and
+* the tracking cycle follows (edge 12), so the top switches must close within one cycle
+.param tedge8={tstart+8*tper+tctrl-tb}
 vtr track_in 0 pwl(0 0 {ttrack} 0 {ttrack+tedge} {vdd} {ttrack+tper} {vdd} {ttrack+tper+tedge} 0)
-vtrst trst_in 0 pwl(0 0 20n {vdd} {ttrack} {vdd} {ttrack+tedge} 0)
+vtrst trst_in 0 pwl(0 0 20n {vdd} {tedge8} {vdd} {tedge8+tedge} 0
++ {tedge8+3*tper} 0 {tedge8+3*tper+tedge} {vdd} {ttrack} {vdd} {ttrack+tedge} 0)
+vup up_in 0 pwl(0 0 {tedge8+tper} 0 {tedge8+tper+tedge} {vdd} {tedge8+3*tper} {vdd} {tedge8+3*tper+tedge} 0)
 vzero zero 0 0
 xbtr track track_in vddd 0 sg13g2_buf_1
 xbrst top_rst trst_in vddd 0 sg13g2_buf_1
+xbup up10 up_in vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
 xdut vip vin vrefp vrefn vcm clk track top_rst
-+ lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo up10
 + lo lo lo lo lo lo lo lo lo lo lo
 + cmp cmpb vdd 0 eskar_core
 
