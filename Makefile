@@ -43,10 +43,10 @@ test: deps rtl rtl-test
 review: review-r2 review-r4 review-r5
 
 review-r2: deps rtl
-	ESKAR_TOP_RST_DELAY=0.5e-9 signoff sim signoff/eskar.toml calibrate --corner slow
+	ESKAR_TOP_RST_DELAY=0.5e-9 signoff sim signoff/eskar.toml calibrate --corner tt --samples 0 --out build/review-r2
 
 review-r4: deps rtl
-	ESKAR_DRAW_SIGMA=0 signoff sim signoff/eskar.toml calibrate --corner tt
+	ESKAR_DRAW_SIGMA=0 signoff sim signoff/eskar.toml calibrate --corner tt --out build/review-r4
 
 review-r5: deps
 	rm -rf build/review-r5
