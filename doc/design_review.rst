@@ -24,23 +24,30 @@ row whose cover belongs to later work says so.
      - The sampler's booster is pumped by ``clk`` from power-up. The
        controller holds ``top_rst`` in reset and in the wait.
      - ``startup`` bench (reset held low, clock running, controls held as
-       the controller holds them in reset). ``convert`` prints
-       ``preset_top_p_lsb`` and ``preset_top_n_lsb``, the top plates against
-       VCM at the end of the first preset, at every corner.
+       the controller holds them in reset): 6, 10 and 6 cycles at tt, slow
+       and fast. ``convert`` prints ``preset_top_p_lsb`` and
+       ``preset_top_n_lsb``, the top plates against VCM at the end of the
+       first preset. They are within 0.001 LSB at tt and fast, but 101 and
+       -105 LSB at slow, where the top-plate gate driver cannot close the
+       switches within a one-cycle ``top_rst`` pulse. That case is open and
+       listed in signoff/pending.
    * - R2
      - ``top_rst`` falling on the same edge as the calibration flip lets a
        0.1 ns race move D_mis(M5) by about 2.6 codes.
      - high
      - A release cycle with nothing else moving separates preset and flip.
-     - ``calibrate`` at every corner; ``make review-r2`` runs it with
-       ``top_rst`` delayed 0.5 ns in the deck.
+     - ``calibrate`` at every corner; ``make review-r2`` runs it at tt with
+       ``top_rst`` delayed 0.5 ns in the deck, nominal devices. It gave the same
+       four codes as the undelayed run (+0.5, -1.5, -0.5, +0.5) and a code
+       error of 0.28 (run of 2026-12-20).
    * - R3
      - The flip moves 16 units through VCM and was quantized in the same
        half cycle, so the sign decision was 2.4 codes off at slow.
      - medium
      - A settle cycle follows the flip.
      - ``msb_settle`` prints ``vcm_settle_ns`` (16 units from VREF+ back to
-       VCM) at every corner, against a design target of 3.5 ns.
+       VCM) at every corner, against a design target of 3.5 ns: 0.72, 3.25
+       and 0.55 ns at tt, slow and fast.
    * - R4
      - Expected codes computed from the netlist copy miss the kit's own
        capacitor draw and extracted coupling.
@@ -48,7 +55,8 @@ row whose cover belongs to later work says so.
      - Expected codes come from the residues measured at the top plates in
        the same run and sample.
      - ``make review-r4`` runs ``calibrate`` with the bench's draw at zero
-       and the kit's mismatch on, within 1 code.
+       and the kit's mismatch on, within 1 code. At tt its two samples gave
+       0.40 and 0.22 codes (run of 2026-12-20).
    * - R5
      - Settling measured on the bottom plates reads 2.2 times too fast,
        because the top-plate switch adds its own time constant.

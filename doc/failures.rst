@@ -123,6 +123,20 @@ Boosted gate drivers conducted from the boosted level to ground
    small coupling capacitors, with clamps that hold its nodes within 1.5 V
    of the boosted level, replaced it.
 
+Top-plate switches too slow to close at slow (open)
+   In the whole circuit at ss, 1.08 V, -40 C the calibration presets left
+   the top plates about 100 LSB from VCM, and the calibration codes
+   saturated. The gate driver of the top-plate switches pulls its PMOS
+   gate down only to VCM plus a threshold, because a cascode biased at VCM
+   keeps that node within 1.5 V of the boosted level. At slow this leaves
+   the pull-up 0.58 V of gate drive, and in a one-cycle ``top_rst`` pulse
+   the switch gate reaches 0.51 V of its 1.67 V. The track bench had
+   started with the switches already closed and did not see it. It now
+   tracks after a one-cycle reset that must close them, and still meets
+   its row at slow (7.5 ns) because tracking gives the gate a second
+   cycle. The driver is not fixed yet, and the conversion and calibration
+   rows at slow are listed as pending.
+
 Track bench read 8.31 ns
    The final value was taken after the top-plate switches had started to
    open. The window now ends 0.2 ns before ``track`` crosses half supply.
