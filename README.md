@@ -21,7 +21,20 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet), measured by `signoff run signoff/eskar.toml` in the clean-clone CI run of commit 9047ea5 on 2026-12-20, whose verdict was SIGNOFF OPEN. The calibration row has two mismatch samples a corner. The slow-corner conversion and calibration misses are open and listed in `signoff/pending`: at ss, 1.08 V, -40 C the top-plate switches do not close within a one-cycle `top_rst` pulse. The model, the controller's bench and flow, the layout and the planted faults are not built yet.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| code error after offset and gain fit, tt | at most 1.5 | 0.364 | - | - | LSB |
+| code error after offset and gain fit | at most 1.5 | 0.364 | 467.8 | 0.364 | LSB |
+| MSB error code against the top-plate residues, 1% unit draw | at most 1 | 0.4109, 0.1823 | 486.7, 477.7 | 0.3722, 0.3026 | code |
+| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.71 | 7.497 | 1.383 | ns |
+| MSB transition settled to 0.5 LSB | at most 4.0 | 0.9595 | 3.429 | 1.056 | ns |
+| comparator decision at 1 mV, from the strobe | at most 2.0 | 0.3466 | 0.7077 | 0.2468 | ns |
+| comparator noise, estimate from .noise | at most 0.35 | 0.2087 | 0.1958 | 0.2164 | mV |
+| analog blocks and reference loads, tt | at most 0.4 | 0.2042 | - | - | mW |
+| sampled capacitance, smaller side | at least 250 | 413.7 | 449 | 378 | fF |
+| cycles until the boosted drive settles | at most 16 | 6 | 10 | 6 | cycles |
 
 ## Use
 
