@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked from the specification and the plan alone. A second
 reading of the plan added cases C1 to C3. Each row gives the failing case, its
 severity, the fix and the test or run that covers it in this repository. A
-row whose cover belongs to later work says so.
+row whose cover belongs to later work says so. Figures in the last column
+come from the clean-clone CI run of commit 9047ea5 on 2026-12-20, except
+where a row names its own run.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a circuit or bench that did not work when first simulated,
-with its cause and the fix that is now in the design.
+with its cause and the fix that is now in the design. The figures are
+from the block and bench runs made while each failure was found, at the
+corner named (plain ngspice or ``signoff sim`` on 2026-12-20), not from CI.
+One entry is marked open: its fix is not in the design yet.
 
 Comparator
 ----------
