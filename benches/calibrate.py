@@ -1,5 +1,6 @@
 """Calibrate bench: 1% unit draw into the array, calibration on transistors,
-and the controller's error codes against the residues at the top plates."""
+and the controller's error codes against the codes that the simulated
+capacitances predict, with the residues at the top plates as a second view."""
 
 import os
 import re
@@ -13,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from eskar.calibration import expected_dmis, half_lsb_volts, worst_code_error  # noqa: E402
+from eskar.capacitance import array_capacitors, bit_weights, net_capacitances, printed_values  # noqa: E402
+from eskar.capacitance import expected_dmis as expected_from_capacitance  # noqa: E402
 from eskar.mismatch import draw_units  # noqa: E402
 
 CAPACITORS = ["m5", "m4", "m3", "m2"]
@@ -45,6 +48,7 @@ def environment():
 def write_deck(run, sigma, top_rst_delay):
     drawn, _ = draw_units(run["netlist"].read_text(), sigma, run["seed"])
     (run["dir"] / "cdac_drawn.spice").write_text(drawn)
+    capacitors = array_capacitors(drawn)
 
     # ngspice lowers the case of the d_cosim path and leaves $root unexpanded, so a link of that name leads home
     built = ROOT / "build" / "rtl" / "eskar_ctrl.vvp"
@@ -61,6 +65,8 @@ def write_deck(run, sigma, top_rst_delay):
 
     period = 1 / run["fclk"]
     stop = (5 + 104 + 5) * period
+    # each value after the kit's corner and mismatch scales, read in the run that calibrates
+    prints = "\n".join(f"print {probe}" for probe, _, _ in capacitors)
     cells = "\n".join(f".include {ROOT / 'spice' / name}.spice" for name in ["sampler", "driver", "comparator", "eskar_core"])
     deck = f"""eskar calibrate bench
 .include {run['header']}
@@ -78,10 +84,12 @@ set xtrtol=7
 save v(xdut.top_p) v(xdut.top_n) v(top_rst)
 tran 0.5n {stop:.6e} uic
 wrdata calibrate.dat v(xdut.top_p)-v(xdut.top_n) v(top_rst)
+{prints}
 .endc
 .end
 """
     (run["dir"] / "calibrate.sp").write_text(deck)
+    return capacitors
 
 
 def simulate(run):
@@ -160,21 +168,33 @@ def main():
     run = environment()
     sigma = float(os.environ.get("ESKAR_DRAW_SIGMA", "0.01"))
     top_rst_delay = float(os.environ.get("ESKAR_TOP_RST_DELAY", "0"))
-    write_deck(run, sigma, top_rst_delay)
+    capacitors = write_deck(run, sigma, top_rst_delay)
     text = simulate(run)
+    try:
+        values = printed_values(text, [probe for probe, _, _ in capacitors])
+        weights = bit_weights(net_capacitances(capacitors, values))
+        predicted = expected_from_capacitance(weights)
+    except ValueError as problem:
+        fail(f"capacitances of the run: {problem}")
 
     results = controller_results(text)
     time, difference, top_rst = read_waves(run["dir"] / "calibrate.dat")
     period = 1 / run["fclk"]
     releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS), 5 * period)
-    expected, half_lsb, offset = expected_codes(time, difference, releases, period)
+    residues, half_lsb, offset = expected_codes(time, difference, releases, period)
     measured = {name: results[f"d_mis_{name}"] for name in CAPACITORS}
 
     print(f"unit draw sigma {sigma}, seed {run['seed']}, one repeat (transients carry no noise)")
+    print(f"{len(capacitors)} array capacitors read in the run")
     print(f"half-LSB step at the top plates {half_lsb * 1e3:.4f} mV")
     for name in CAPACITORS:
-        print(f"{name}: controller {measured[name]:+.4f}, from the top plates {expected[name]:+.4f} half-LSB codes")
-    print(f"code_error = {worst_code_error(measured, expected):.4f}")
+        print(
+            f"{name}: controller {measured[name]:+.4f}, from the capacitances {predicted[name]:+.4f},"
+            f" from the top-plate residues {residues[name]:+.4f} half-LSB codes"
+        )
+    print(f"code_error = {worst_code_error(measured, predicted):.4f}")
+    print(f"residue_code_error = {worst_code_error(measured, residues):.4f}")
+    print(f"code_mv = {half_lsb * 1e3:.4f}")
     print(f"offset_mv = {results['d_os'] * HALF_LSB_MV:.4f}")
 
 
