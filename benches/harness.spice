@@ -1,6 +1,9 @@
 * whole-circuit harness shared by the convert and calibrate benches
 * the including deck sets trst and top_rst_delay and drives vip_src and vin_src
 
+* klu solves these transients about 11% faster with the same figures, and no whole-circuit bench runs .noise
+.options klu
+
 * supplies, the controller's buffers on their own
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}

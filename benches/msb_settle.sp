@@ -2,6 +2,8 @@ eskar msb_settle bench: m5 from vcm to the references and back
 .include $ROOT/spice/eskar_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.options klu
+
 * supplies ramp up so that the booster starts from a defined state
 vdd vdd 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vdd})
@@ -39,7 +41,8 @@ xdut vip vin vrefp vrefn vcm clk track top_rst
 .control
 set num_threads=1
 save v(up10) v(xdut.top_p) v(xdut.top_n)
-tran 100p 210n
+* uic from zero under the supply ramp, because the booster's floating nodes have no dc solution
+tran 100p 210n uic
 let diff = v(xdut.top_p) - v(xdut.top_n)
 let vh = vecmax(v(up10))/2
 

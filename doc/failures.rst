@@ -149,6 +149,20 @@ Boosted level of 3.56 V from a DC operating point
    them at an arbitrary level. Benches now ramp the supply or power up from
    zero.
 
+Drivers
+-------
+
+Shared decode slowed the return to VCM
+   One decode now serves both plates of a bit, with ``up`` and ``dn``
+   exchanged on the N plate. With the NOR3 that decodes the VCM gates left
+   at its single-plate size, it drove twice the long-channel gate load, and
+   ``vcm_settle_ns`` at tt rose from 0.72 to 0.98 ns (``signoff sim``
+   msb_settle at tt on 2026-12-21). The NOR3 and the VCM gate buffer now
+   grow with ``units``. The bench then gave 0.93 and 0.85 ns at tt and
+   3.40 and 3.20 ns at slow for ``settle_ns`` and ``vcm_settle_ns``,
+   against 0.96, 0.72, 3.43 and 3.25 ns with a decode for each plate, and
+   took 27% less CPU time at both corners.
+
 Controller and co-simulation
 ----------------------------
 

@@ -59,6 +59,9 @@ def array_capacitors(text, instance="xdut.xarray", subcircuit="cdac"):
             capacitors.append((f"@c.{instance}.{name}.c1[capacitance]", words[1], words[2]))
         elif name.startswith("c") and len(words) >= 4:
             capacitors.append((f"@c.{instance}.{name}[capacitance]", words[1], words[2]))
+        elif name.startswith("r") and len(words) >= 4 and not set(words[1:3]) & set(FLOATING):
+            # the extraction ties its substrate node to ground through resistors
+            continue
         else:
             raise ValueError(f"not a capacitor of the array: {line!r}")
     if not capacitors:

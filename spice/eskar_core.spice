@@ -13,35 +13,23 @@ xarray top_p mid_p top_n mid_n
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 vss cdac
 
 * msb drivers float while the input switches track
-* one inverter drives the twelve off pins, about 40 fF of gate
+* one inverter drives the six off pins, about 20 fF of gate
 xhold_n holdb hold vss vss sg13_lv_nmos w=1u l=0.13u
 xhold_p holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* p side, positions 0 to 10 are l1 to l5 and m0 to m5
-xdrv_p0 up0 dn0 vss bl_p1 vrefp vrefn vcm vdd vss driver units=1
-xdrv_p1 up1 dn1 vss bl_p2 vrefp vrefn vcm vdd vss driver units=2
-xdrv_p2 up2 dn2 vss bl_p3 vrefp vrefn vcm vdd vss driver units=4
-xdrv_p3 up3 dn3 vss bl_p4 vrefp vrefn vcm vdd vss driver units=8
-xdrv_p4 up4 dn4 vss bl_p5 vrefp vrefn vcm vdd vss driver units=16
-xdrv_p5 up5 dn5 holdb bp_p0 vrefp vrefn vcm vdd vss driver units=1
-xdrv_p6 up6 dn6 holdb bp_p1 vrefp vrefn vcm vdd vss driver units=1
-xdrv_p7 up7 dn7 holdb bp_p2 vrefp vrefn vcm vdd vss driver units=2
-xdrv_p8 up8 dn8 holdb bp_p3 vrefp vrefn vcm vdd vss driver units=4
-xdrv_p9 up9 dn9 holdb bp_p4 vrefp vrefn vcm vdd vss driver units=8
-xdrv_p10 up10 dn10 holdb bp_p5 vrefp vrefn vcm vdd vss driver units=16
-
-* n side mirrored, up and dn exchanged
-xdrv_n0 dn0 up0 vss bl_n1 vrefp vrefn vcm vdd vss driver units=1
-xdrv_n1 dn1 up1 vss bl_n2 vrefp vrefn vcm vdd vss driver units=2
-xdrv_n2 dn2 up2 vss bl_n3 vrefp vrefn vcm vdd vss driver units=4
-xdrv_n3 dn3 up3 vss bl_n4 vrefp vrefn vcm vdd vss driver units=8
-xdrv_n4 dn4 up4 vss bl_n5 vrefp vrefn vcm vdd vss driver units=16
-xdrv_n5 dn5 up5 holdb bp_n0 vrefp vrefn vcm vdd vss driver units=1
-xdrv_n6 dn6 up6 holdb bp_n1 vrefp vrefn vcm vdd vss driver units=1
-xdrv_n7 dn7 up7 holdb bp_n2 vrefp vrefn vcm vdd vss driver units=2
-xdrv_n8 dn8 up8 holdb bp_n3 vrefp vrefn vcm vdd vss driver units=4
-xdrv_n9 dn9 up9 holdb bp_n4 vrefp vrefn vcm vdd vss driver units=8
-xdrv_n10 dn10 up10 holdb bp_n5 vrefp vrefn vcm vdd vss driver units=16
+* one driver a bit drives both sides, the n plate mirrored
+* positions 0 to 10 are l1 to l5 and m0 to m5
+xdrv0 up0 dn0 vss bl_p1 bl_n1 vrefp vrefn vcm vdd vss driver units=1
+xdrv1 up1 dn1 vss bl_p2 bl_n2 vrefp vrefn vcm vdd vss driver units=2
+xdrv2 up2 dn2 vss bl_p3 bl_n3 vrefp vrefn vcm vdd vss driver units=4
+xdrv3 up3 dn3 vss bl_p4 bl_n4 vrefp vrefn vcm vdd vss driver units=8
+xdrv4 up4 dn4 vss bl_p5 bl_n5 vrefp vrefn vcm vdd vss driver units=16
+xdrv5 up5 dn5 holdb bp_p0 bp_n0 vrefp vrefn vcm vdd vss driver units=1
+xdrv6 up6 dn6 holdb bp_p1 bp_n1 vrefp vrefn vcm vdd vss driver units=1
+xdrv7 up7 dn7 holdb bp_p2 bp_n2 vrefp vrefn vcm vdd vss driver units=2
+xdrv8 up8 dn8 holdb bp_p3 bp_n3 vrefp vrefn vcm vdd vss driver units=4
+xdrv9 up9 dn9 holdb bp_p4 bp_n4 vrefp vrefn vcm vdd vss driver units=8
+xdrv10 up10 dn10 holdb bp_p5 bp_n5 vrefp vrefn vcm vdd vss driver units=16
 
 xcomp top_p top_n clk cmp cmpb vdd vss comparator
 

@@ -77,6 +77,7 @@ NETLIST = """* array
 + vss
 xcp_m5_0 top_p bp_p5 cap_cmim w=2.6u l=2.6u
 C7 top_p vss 0.3f
+Rsubstrate untied_substrate 0 1m
 xw_top_n top_n vss cparasitic c=15f
 .ends cdac
 .subckt other a b
@@ -98,7 +99,8 @@ def test_capacitors_and_their_probes():
     [
         "",
         ".subckt cdac a b\nxq a b cap_cmim w=1u l=1u\n",
-        ".subckt cdac a b\nr1 a b 1k\n.ends\n",
+        ".subckt cdac top_p b\nr1 top_p b 1k\nc1 top_p b 1f\n.ends\n",
+        ".subckt cdac a b\nxm a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n",
         ".subckt cdac a b\n.ends\n",
     ],
 )
