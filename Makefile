@@ -1,12 +1,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl rtl-test convert test review review-r2 review-r4 review-r5 clean
+.PHONY: all deps rtl rtl-test convert layout layout-png test review review-r2 review-r4 review-r5 clean
 
-all: deps rtl convert
+all: deps rtl layout convert
 
 deps: build/.deps
 
@@ -29,15 +30,33 @@ rtl: build/rtl/eskar_ctrl.vvp
 rtl-test: build/rtl/eskar_ctrl_tb.vvp
 	vvp -n $<
 
+# capacitor array layout, and its picture in doc/
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.py
+	$(PYTHON_EXE) layout/cdac.py $@
+
+layout-png: doc/cdac_layout.png
+
+doc/cdac_layout.png: build/layout/cdac.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
 # main job: calibrate and convert on transistors
 convert: deps rtl
 	signoff sim signoff/eskar.toml convert --corner $(CORNER)
 
-test: deps rtl rtl-test
+test: deps rtl rtl-test layout
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	mkdir -p build/logs
+	@# the configurations run at once, and each one's exit status is checked
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # design review runs, results recorded in doc/design_review.rst
 review: review-r2 review-r4 review-r5

@@ -163,6 +163,39 @@ Shared decode slowed the return to VCM
    against 0.96, 0.72, 3.43 and 3.25 ns with a decode for each plate, and
    took 27% less CPU time at both corners.
 
+CDAC layout
+-----------
+
+Top and mid straps side by side
+   The first drawn array put the LSB columns right beside the MSB columns.
+   Their TopMetal1 straps ran in parallel 2.8 um apart, which gave 2.58 fF
+   from mid to top (80 fF in the mid rule) and 0.11 to 0.13 fF from top to
+   bl_p4 and bl_p5. A separator column of dummies now stands between the
+   segments, and the bridge caps it (``signoff extract``, 2026-12-21).
+
+Bridge wire coupled top to the LSB plates
+   The bridge's Metal4 lead under the separator coupled 0.08 fF each to
+   bl_p4 and bl_p5. Vss Metal4 shields at minimum space removed that
+   coupling but added 11 fF from top to ground. At 1.5 um they leave
+   0.011 fF on bl_p5 and 19.7 fF from top to ground (``signoff extract``,
+   2026-12-21).
+
+Mid rule missed with a bare bridge
+   With a unit bridge, C(mid to ground) was 12.6 fF against 31 times
+   0.36 fF to top, 1.03 to 1.47 fF over the limit. A 0.9 um tab of the
+   bridge's bottom plate under the mid stub adds 0.05 fF to top and leaves
+   0.057 fF (``signoff run signoff/cdac.toml``, 2026-12-21).
+
+Risers too close at the shared ring column
+   The P and N bl5 tracks ended 0.14 um apart, five M4.b errors. Moving the
+   risers 0.11 um out cleared them (``signoff run signoff/cdac.toml``,
+   2026-12-21).
+
+Mid coupling bench refused
+   signoff refuses a command that prints the same figure at every corner
+   unless it says why. The bench states ``no_corners``, because plain
+   extracted capacitors do not change with the corner.
+
 Controller and co-simulation
 ----------------------------
 

@@ -146,35 +146,4 @@ xcn_l5_13 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
 xcn_l5_14 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
 xcn_l5_15 mid_n bl_n5 cap_cmim w=2.6u l=2.6u
 
-* estimated wire loads until the array is drawn
-* top: 45 um of routing over the array plus the comparator lead
-xw_top_p top_p vss cparasitic c=15f
-xw_top_n top_n vss cparasitic c=15f
-* mid: a short stub held well below the 1 fF budget, switch junction included in the sampler
-xw_mid_p mid_p vss cparasitic c=0.4f
-xw_mid_n mid_n vss cparasitic c=0.4f
-* bottom plates: metal5 plate to substrate about 0.1 fF a unit plus 2 fF of routing to the driver
-xw_bp_p0 bp_p0 vss cparasitic c=2.1f
-xw_bp_p1 bp_p1 vss cparasitic c=2.1f
-xw_bp_p2 bp_p2 vss cparasitic c=2.2f
-xw_bp_p3 bp_p3 vss cparasitic c=2.4f
-xw_bp_p4 bp_p4 vss cparasitic c=2.8f
-xw_bp_p5 bp_p5 vss cparasitic c=3.6f
-xw_bl_p1 bl_p1 vss cparasitic c=2.1f
-xw_bl_p2 bl_p2 vss cparasitic c=2.2f
-xw_bl_p3 bl_p3 vss cparasitic c=2.4f
-xw_bl_p4 bl_p4 vss cparasitic c=2.8f
-xw_bl_p5 bl_p5 vss cparasitic c=3.6f
-xw_bp_n0 bp_n0 vss cparasitic c=2.1f
-xw_bp_n1 bp_n1 vss cparasitic c=2.1f
-xw_bp_n2 bp_n2 vss cparasitic c=2.2f
-xw_bp_n3 bp_n3 vss cparasitic c=2.4f
-xw_bp_n4 bp_n4 vss cparasitic c=2.8f
-xw_bp_n5 bp_n5 vss cparasitic c=3.6f
-xw_bl_n1 bl_n1 vss cparasitic c=2.1f
-xw_bl_n2 bl_n2 vss cparasitic c=2.2f
-xw_bl_n3 bl_n3 vss cparasitic c=2.4f
-xw_bl_n4 bl_n4 vss cparasitic c=2.8f
-xw_bl_n5 bl_n5 vss cparasitic c=3.6f
-
 .ends cdac
