@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from eskar.capacitance import subcircuit  # noqa: E402
 from eskar.mismatch import spice_number  # noqa: E402
 
 LSB_UNITS = 31
@@ -22,28 +23,6 @@ SIDES = ("p", "n")
 
 class NetlistError(Exception):
     pass
-
-
-def subcircuit(text, name="cdac"):
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    for start, line in enumerate(lines):
-        words = line.lower().split()
-        if words[:2] == [".subckt", name]:
-            break
-    else:
-        raise NetlistError(f"no subcircuit {name}")
-    body = []
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            return words[2:], body
-        body.append(line)
-    raise NetlistError(f"subcircuit {name} has no .ends")
 
 
 def strays(body):
@@ -81,7 +60,10 @@ def mid_terms(capacitors, side):
 
 
 def figures(text):
-    ports, body = subcircuit(text)
+    try:
+        ports, body = subcircuit(text, "cdac")
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
     for side in SIDES:
         for net in (f"mid_{side}", f"top_{side}"):
             if net not in ports:

@@ -19,38 +19,41 @@ def bit_nets(bit):
     return f"{prefix}_p{index}", f"{prefix}_n{index}"
 
 
-def subcircuit_lines(text, name):
-    """The joined element lines of one subcircuit, continuation lines folded in."""
-    lines, inside = [], False
+def subcircuit(text, name):
+    """The ports and the joined element lines of one subcircuit."""
+    lines, ports, inside = [], None, False
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:].strip()
+            if inside:
+                if lines:
+                    lines[-1] += " " + line[1:].strip()
+                else:
+                    ports += line[1:].lower().split()
             continue
         words = line.lower().split()
         if words[0] == ".subckt":
             inside = words[1] == name
             if inside:
-                lines.append(line)
+                ports = words[2:]
             continue
         if words[0] == ".ends" and inside:
-            return lines[1:]
+            return ports, lines
         if inside:
             lines.append(line)
     raise ValueError(f"no complete subcircuit {name} in the netlist")
 
 
-def array_capacitors(text, instance="xdut.xarray", subcircuit="cdac"):
+def array_capacitors(text, instance="xdut.xarray", name="cdac"):
     """(probe, plus, minus) for every capacitor of the array.
 
     The probe is the ngspice vector that reads the value that the run
     simulates, after the kit's corner and mismatch scales.
     """
     capacitors = []
-    for line in subcircuit_lines(text, subcircuit):
+    for line in subcircuit(text, name)[1]:
         words = line.lower().split()
         name = words[0]
         if name.startswith("."):
@@ -65,7 +68,7 @@ def array_capacitors(text, instance="xdut.xarray", subcircuit="cdac"):
         else:
             raise ValueError(f"not a capacitor of the array: {line!r}")
     if not capacitors:
-        raise ValueError(f"subcircuit {subcircuit} holds no capacitor")
+        raise ValueError(f"subcircuit {name} holds no capacitor")
     return capacitors
 
 
