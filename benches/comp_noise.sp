@@ -5,9 +5,11 @@ comp_noise, input-referred noise at the start of regeneration
 * bandwidth of integrating over the window T from the strobe to the start of regeneration. T is measured at the
 * same corner on a clocked copy, and regeneration is taken to start when its latch nodes have fallen 10% below
 * the supply.
-* the input is static during a decision, so both parts are referred to the input by the preamplifier's gain at
-* 1 MHz. the preamplifier part is its output noise. the latch part is taken on a copy whose preamplifier outputs
-* are forced by sources, as the noise on the integration nodes referred to those outputs.
+* the input is static during a decision, so both parts are referred to the top plates by the preamplifier's gain
+* at 1 MHz from the differential top-plate voltage, with the array and its reference resistance on the inputs.
+* the preamplifier part is its output noise. the latch part is taken on a copy whose preamplifier outputs are
+* forced by sources, as the noise on the integration nodes referred to those outputs. the figure is therefore at
+* the comparator's pins, and the top node's attenuation refers it further to the converter's input.
 
 .include sg13g2_stdcell.spice
 
@@ -15,12 +17,12 @@ comp_noise, input-referred noise at the start of regeneration
 vsupply vdd 0 {vdd}
 vdigital vddd 0 {vdd}
 vcommon vcm 0 {vcm}
-vin inp vcm dc 0 ac 1
+vin in vcm dc 0 ac 1
 
 * clocked copy, balanced inputs
 vclock clock 0 pulse({vdd} 0 1n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 rclock clock clk 50
-xdut inp vcm clk outp outn vdd 0 comparator
+xdut vcm vcm clk outp outn vdd 0 comparator
 xload_p load_p outp vddd 0 sg13g2_buf_1
 xload_n load_n outn vddd 0 sg13g2_buf_1
 
@@ -30,7 +32,7 @@ xload_n load_n outn vddd 0 sg13g2_buf_1
 * 1 nH through the transient, because 1 kH there stops it with timestep too small.
 vclock_held clock_held 0 dc 0
 rclock_held clock_held clk_held 50
-xheld inp vcm clk_held held_outp held_outn vdd 0 comparator
+xheld top_p top_n clk_held held_outp held_outn vdd 0 comparator
 xload_held_p held_load_p held_outp vddd 0 sg13g2_buf_1
 xload_held_n held_load_n held_outn vddd 0 sg13g2_buf_1
 vhold_int hold_int 0 dc {vdd/2}
@@ -39,6 +41,37 @@ lhold_int_p hold_int xheld.int_p 1n
 lhold_int_n hold_int xheld.int_n 1n
 lhold_latch_p hold_latch xheld.set_b 1n
 lhold_latch_n hold_latch xheld.reset_b 1n
+
+* array on the held copy, the p side msb plates driven
+* the top plates take their dc from vcm through inductors that are open at noise frequencies
+xarray top_p mid_p top_n mid_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
++ bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 0 cdac
+ltop_p vcm top_p 1n
+ltop_n vcm top_n 1n
+lmid_p vcm mid_p 1n
+lmid_n vcm mid_n 1n
+rbp_p0 bp_p0 in {rref}
+rbp_p1 bp_p1 in {rref}
+rbp_p2 bp_p2 in {rref}
+rbp_p3 bp_p3 in {rref}
+rbp_p4 bp_p4 in {rref}
+rbp_p5 bp_p5 in {rref}
+rbl_p1 bl_p1 vcm {rref}
+rbl_p2 bl_p2 vcm {rref}
+rbl_p3 bl_p3 vcm {rref}
+rbl_p4 bl_p4 vcm {rref}
+rbl_p5 bl_p5 vcm {rref}
+rbp_n0 bp_n0 vcm {rref}
+rbp_n1 bp_n1 vcm {rref}
+rbp_n2 bp_n2 vcm {rref}
+rbp_n3 bp_n3 vcm {rref}
+rbp_n4 bp_n4 vcm {rref}
+rbp_n5 bp_n5 vcm {rref}
+rbl_n1 bl_n1 vcm {rref}
+rbl_n2 bl_n2 vcm {rref}
+rbl_n3 bl_n3 vcm {rref}
+rbl_n4 bl_n4 vcm {rref}
+rbl_n5 bl_n5 vcm {rref}
 
 * held latch, preamplifier outputs forced
 vclock_latch clock_latch 0 dc 0
@@ -85,6 +118,10 @@ alter lhold_int_p = 1e3
 alter lhold_int_n = 1e3
 alter lhold_latch_p = 1e3
 alter lhold_latch_n = 1e3
+alter ltop_p = 1e6
+alter ltop_n = 1e6
+alter lmid_p = 1e6
+alter lmid_n = 1e6
 alter vforce_p dc = $pre_start
 alter vforce_n dc = $pre_start
 alter lforce_int_p = 1e3
@@ -93,7 +130,7 @@ alter lforce_latch_p = 1e3
 alter lforce_latch_n = 1e3
 delete all
 ac lin 1 1meg 1meg
-let gain = mag(v(xheld.pre_p)-v(xheld.pre_n))
+let gain = mag(v(xheld.pre_p)-v(xheld.pre_n))/mag(v(top_p)-v(top_n))
 set gain = $&gain
 noise v(xheld.pre_p,xheld.pre_n) vin dec 20 1k $bandwidth
 let preamp = onoise_total/$gain

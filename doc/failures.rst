@@ -80,6 +80,38 @@ Longer cascode carried more kick
    drain-source capacitance than a 2u/0.13u one (-0.27 mV against
    -0.15 mV at fast), so the short one was kept.
 
+Comparator offset at the edge of the calibration range
+   The first offset search through the array gave 3-sigma offsets of 20.1,
+   20.7 and 20.3 codes at tt, slow and fast (20 samples each, 2026-12-21),
+   against the 20 codes at which ``cal_error`` is set. The hand estimate of
+   2.4 mV had left out the StrongARM's cross-coupled pair and the length
+   mismatch of short devices, and the 85 to 106 fF input shrank the code
+   to 0.41 to 0.45 mV. A smaller, neutralized input pair raised the code to
+   0.50 to 0.51 mV but the offset in millivolts with it, to 21.9, 25.1 and
+   20.1 codes on the extracted array (``signoff sim`` comp_offset, 20
+   samples). The row is open.
+
+Cross capacitors passed the latch kick to the top plates
+   The first neutralized input, with an 8u/0.26u StrongARM pair and 9 fF
+   pole capacitors, let the latch kick on pre_p and pre_n reach the plates.
+   With the N-side bottom plates behind four times rref it gave a
+   state-dependent offset of 0.19 mV at fast, against none before. A
+   4u/0.26u pair and 14 fF pole capacitors bring it to 0.11 mV.
+
+Neutralized comparator slowed MSB settling at slow
+   msb_settle at slow went from 3.40 to 5.54 ns. At 5 uA the bias node
+   took 4 ns to recover from the tail's drain step, and the idle cascode
+   source crept 30 mV in 10 ns through leakage. Both reached the top
+   plates, through the cross capacitors and the pair's gate-drain
+   capacitance. A 20 uA bias and 2 uA cascode bleeds give 3.01 ns on the
+   schematic array and 3.13 ns on the extracted one.
+
+Noise bench shorted the neutralization path
+   With an ideal source on the comparator input, the cross capacitors
+   loaded the preamplifier output onto that source, and the estimate fell
+   to 0.158 mV at tt. The bench now drives the array's bottom plates and
+   refers the noise by the gain from the top plates, 0.200 mV.
+
 Sampler
 -------
 

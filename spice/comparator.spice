@@ -18,36 +18,50 @@ xbuffer5_n strobe clk4 vss vss sg13_lv_nmos w=3u l=0.13u
 xbuffer5_p strobe clk4 vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * preamplifier bias
-* the bias is a resistor from vdd into a diode, so it needs no start-up circuit. it settles about 20 ns
-* after vdd because the resistor charges the tail gates.
-xbias_r vdd bias vss rhigh w=0.5u l=50u
-xbias bias bias vss vss sg13_lv_nmos w=2u l=1u
+* the bias is a resistor from vdd into a diode, so it needs no start-up circuit.
+* 20 uA in the diode holds the bias node at about 2.5 kohm. at 5 uA the tail drain step of an msb
+* transition reached the bias node through the tail's gate-drain capacitance and took 4 ns to recover,
+* and the tail current drifted on while the top plates settled.
+xbias_r vdd bias vss rhigh w=0.5u l=12.5u
+xbias bias bias vss vss sg13_lv_nmos w=8u l=1u ng=4
 xpre_tail pre_tail bias vss vss sg13_lv_nmos w=40u l=1u ng=20
 
 * preamplifier
 * a latch pair on the top plates drew about 30 fC from them at each strobe, and the unequal driver resistances
 * behind the plates turned that kick into an offset of up to 10 mV that followed the dac state. this pair is
 * static, so its charge never switches, and the cascodes keep the latch kick on pre_p and pre_n off the plates.
-* offset: 3.9 mV um / sqrt(24 um x 0.5 um) is 1.1 mV a device and 1.6 mV for the pair
-xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=24u l=0.5u ng=12
-xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=24u l=0.5u ng=12
+* offset: 3.9 mV um / sqrt(20 um x 0.25 um) is 1.7 mV a device and 2.5 mV for the pair
+xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=20u l=0.25u ng=10
+xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=20u l=0.25u ng=10
 * small cascodes, because their drain to source capacitance carries the latch kick back to the pair
 xpre_cas_p pre_n vdd pre_x_n vss sg13_lv_nmos w=2u l=0.13u
 xpre_cas_n pre_p vdd pre_x_p vss sg13_lv_nmos w=2u l=0.13u
+* 2 uA bleeds keep each cascode on when a large input steers the whole tail to the other side. without
+* them the idle cascode source crept up 30 mV in 10 ns and pulled its top plate through the pair's
+* gate-drain capacitance, 0.5 mV after an msb transition at slow.
+xbleed_p pre_x_n bias vss vss sg13_lv_nmos w=0.8u l=1u
+xbleed_n pre_x_p bias vss vss sg13_lv_nmos w=0.8u l=1u
 * rppd for its 1.5% um mismatch, about 0.3 mV at the input
 xpre_load_p vdd pre_n vss rppd w=1u l=23u
 xpre_load_n vdd pre_p vss rppd w=1u l=23u
-* about 16 fF sets the output pole near 0.9 GHz at slow. a larger cap lowers the noise but lags the top
-* plates, which are still settling when the strobe rises at slow.
-xpre_pole_p pre_n vss cap_cmim w=3.3u l=3.3u
-xpre_pole_n pre_p vss cap_cmim w=3.3u l=3.3u
+* about 14 fF of mim and the cross capacitors below set the output pole near 0.65 GHz at slow. the mim
+* also holds down the latch kick on pre_p and pre_n, which the cross capacitors pass to the top plates.
+xpre_pole_p pre_n vss cap_cmim w=3u l=3u
+xpre_pole_n pre_p vss cap_cmim w=3u l=3u
+
+* input capacitance neutralization
+* pre_p follows inp with the preamplifier gain a, so each cross capacitor takes (a - 1) x 10.6 fF off the
+* 45 to 60 fF that the pair puts on a top plate, which leaves 11 to 17 fF. the loop through the top node
+* has a gain of a x 10.6 fF over its 340 to 420 fF, at most 0.17, so it is stable.
+xneutral_p inp pre_p cap_cmim w=2.6u l=2.6u
+xneutral_n inn pre_n cap_cmim w=2.6u l=2.6u
 
 * strongarm latch
 * the tail keeps its former size, so the strobe buffer load and delay stay the same
 xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* a small pair kicks pre_p and pre_n less, and its 7.6 mV offset is divided by the preamplifier gain of 3.6 to 5.2
-xinput_p int_p pre_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xinput_n int_n pre_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+* a small pair kicks pre_p and pre_n less, and its 5.4 mV offset is divided by the preamplifier gain of 3.6 to 5.5
+xinput_p int_p pre_p tail vss sg13_lv_nmos w=4u l=0.26u ng=2
+xinput_n int_n pre_n tail vss sg13_lv_nmos w=4u l=0.26u ng=2
 xlatch_np set_b reset_b int_p vss sg13_lv_nmos w=4u l=0.13u ng=2
 xlatch_nn reset_b set_b int_n vss sg13_lv_nmos w=4u l=0.13u ng=2
 xlatch_pp set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
