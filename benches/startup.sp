@@ -1,6 +1,7 @@
 eskar startup bench: booster from power-up with the controller held in reset
 .include $ROOT/spice/eskar_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.options klu
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vdd})
@@ -17,6 +18,7 @@ rin vcm vin {rsource}
 
 * the clock starts once the supply is up, first rising edge half a period later
 .param tper={1/fclk} tfirst={100n+0.5/fclk}
+.csparam first={tfirst} frequency={fclk}
 vclk clk_src 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {0.5*tper-tedge} {tper})
 rclk clk_src clk 50
 
@@ -33,19 +35,33 @@ xdut vip vin vrefp vrefn vcm clk track top_rst
 
 .control
 set num_threads=1
-save v(xdut.xsampler.vb)
-tran 50p 370n
+save v(xdut.xsampler.vb) v(xdut.xsampler.tg)
+tran 50p 370n uic
 let vb = v(xdut.xsampler.vb)
+let tg = v(xdut.xsampler.tg)
+wrdata startup.dat vb tg
 
-* final level over the last two periods, then the last time vb left the 2% band
+* final levels over the last two periods, then the last time each left its 2% band
 meas tran vfinal avg vb from=353.3n to=370n
-let err = abs(vb - vfinal)
-let band = 0.02*vfinal
-meas tran tlast when err=$&band cross=last from=100n to=353n
-* fclk is 120 MHz at every corner, repeated here because control lines cannot read .param values
-let first = 100e-9 + 0.5/120e6
-let count = ceil((tlast - first)*120e6)
+meas tran tgfinal avg tg from=353.3n to=370n
+let vb_error = abs(vb - vfinal)
+let tg_error = abs(tg - tgfinal)
+let vb_band = 0.02*vfinal
+let tg_band = 0.02*tgfinal
+meas tran vb_last when vb_error=$&vb_band cross=last from=100n to=353n
+meas tran tg_last when tg_error=$&tg_band cross=last from=100n to=353n
+
+* cycles from the first clock edge
+let boost = ceil((vb_last - first)*frequency)
+let gate = ceil((tg_last - first)*frequency)
+let count = boost
+if gate > boost
+  let count = gate
+end
+echo "boost_cycles = $&boost"
+echo "top_gate_cycles = $&gate"
 echo "cycles = $&count"
 echo "boost_v = $&vfinal"
+echo "top_gate_v = $&tgfinal"
 .endc
 .end

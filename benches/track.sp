@@ -1,8 +1,9 @@
 eskar track bench: full-scale input step at the start of the tracking cycle
 .include $ROOT/spice/eskar_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.options klu
 
-* supplies ramp up so that the booster starts from a defined state
+* supplies ramp up from zero (uic) so that the booster starts from a defined state
 vdd vdd 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vdd})
 
@@ -48,7 +49,7 @@ xdut vip vin vrefp vrefn vcm clk track top_rst
 .control
 set num_threads=1
 save v(vip_src) v(vin_src) v(track) v(xdut.bp_p5) v(xdut.top_p) v(xdut.bp_n5) v(xdut.top_n) v(xdut.xsampler.vb)
-tran 20p 137n
+tran 20p 137n uic
 let across = (v(xdut.bp_p5) - v(xdut.top_p)) - (v(xdut.bp_n5) - v(xdut.top_n))
 let vh = vecmax(v(track))/2
 

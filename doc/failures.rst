@@ -4,8 +4,8 @@ Design failures
 Each entry is a circuit or bench that did not work when first simulated,
 with its cause and the fix that is now in the design. The figures are
 from the block and bench runs made while each failure was found, at the
-corner named (plain ngspice or ``signoff sim`` on 2026-12-20), not from CI.
-One entry is marked open: its fix is not in the design yet.
+corner named (plain ngspice or ``signoff sim`` on 2026-12-20 and
+2026-12-21), not from CI.
 
 Comparator
 ----------
@@ -158,19 +158,54 @@ Boosted gate drivers conducted from the boosted level to ground
    small coupling capacitors, with clamps that hold its nodes within 1.5 V
    of the boosted level, replaced it.
 
-Top-plate switches too slow to close at slow (open)
+Top-plate switches too slow to close at slow
    In the whole circuit at ss, 1.08 V, -40 C the calibration presets left
    the top plates about 100 LSB from VCM, and the calibration codes
-   saturated. The gate driver of the top-plate switches pulls its PMOS
+   saturated. The gate driver of the top-plate switches pulled its PMOS
    gate down only to VCM plus a threshold, because a cascode biased at VCM
-   keeps that node within 1.5 V of the boosted level. At slow this leaves
+   keeps that node within 1.5 V of the boosted level. At slow this left
    the pull-up 0.58 V of gate drive, and in a one-cycle ``top_rst`` pulse
-   the switch gate reaches 0.51 V of its 1.67 V. The track bench had
-   started with the switches already closed and did not see it. It now
-   tracks after a one-cycle reset that must close them, and still meets
-   its row at slow (7.5 ns) because tracking gives the gate a second
-   cycle. The driver is not fixed yet, and the conversion and calibration
-   rows at slow are listed as pending.
+   the switch gate reached 0.73 V of its 1.67 V (top_gate at slow). The
+   kick capacitor on the level shifter's pull-up gate is now nearly four
+   times the node, so the enable edge takes that gate about 0.8 vdd below
+   the boosted level at once. The gate reaches 90% of its drive 1.07 ns
+   after ``top_rst`` or ``track`` rises at slow, and the first preset of
+   the convert bench at slow leaves the top plates within 0.001 LSB of VCM.
+
+Top-plate gate latch held by its own pull-downs
+   A cross-coupled NMOS pair to VCM was added to the top gate's level
+   shifter to pull its PMOS gate to VCM. The static branches reach only
+   about 1.14 V at slow, where the holding NMOS still conducts, so the
+   latch did not release when ``top_rst`` fell. The gate stayed at 0.65 V,
+   the output stage conducted from the boosted level to ground, and the
+   boosted level fell from 1.67 V to 1.30 V in one cycle (top_gate at
+   slow). The pair was removed in favour of the larger kick capacitor.
+
+Fast kick put the boosted level across the cascodes
+   With 4 um kick capacitors on both latch nodes and equal ``xt3`` and
+   ``xt4``, the kicked nodes outran their cascodes, with 1.44 V across
+   ``xt10`` and 1.37 V across ``xt6`` and ``xt4`` already at tt (stress).
+   ``xt14`` went back to 2 um, the cascode nodes are kicked with the latch
+   nodes, and ``xt4`` is three times ``xt3``. The worst device in the
+   sampler now sees 1.452 V at fast and at ff, 1.32 V with wcs capacitors.
+
+Mid not settled in one reset cycle
+   With the 0.15 um switch, ``mid`` was still 8.9 mV from VCM at the end of
+   a cycle after L5 moved 0.3 V at slow (7.8 mV at 0.3 um). At 0.5 um it
+   is 2.2 mV.
+
+Sampled bench windows met the comparator and the tracking edge
+   The first charge windows began as the input stepped and ended after the
+   strobe, so the two sides read 339 and 289 fF at tt. At slow the
+   tracking edge's transient depends on the side's previous step (386
+   against 288 fF). The windows now start 2 ns into tracking, and a
+   no-step cycle precedes each step. The sides agree within 0.3%.
+
+Top node read through the other side's plate
+   Taking the hold-time step against the unstepped side gave 381 or
+   455 fF at tt, depending on the cycle. The comparator's input pair
+   couples the plates (the unstepped plate moved 5 mV more), so each side
+   is now referred to its own no-step hold.
 
 Track bench read 8.31 ns
    The final value was taken after the top-plate switches had started to

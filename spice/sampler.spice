@@ -76,20 +76,21 @@ xf1n pre t1 fm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xf2n fm d3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * top switch enable = track or top_rst, straight from the pins so the top plates open first
-xs1p sm track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2p tsb top_rst sm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs1n tsb track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2n tsb top_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs3n ts tsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs3p ts tsb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* sized for the kick capacitors on ts and tsb
+xs1p sm track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xs2p tsb top_rst sm vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xs1n tsb track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs2n tsb top_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs3n ts tsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs3p ts tsb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 * top gate driver, 0 to vb
 * Both halves are cascoded (vdd on the nmos, vcm on the pmos) because vb is more than 1.5 V above
 * ground. The level shifter nodes stay above vcm plus a threshold for the same reason.
 xt1 tn tsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xt2 tg vdd tn vss sg13_lv_nmos w=3u l=0.13u ng=3  $ wider than xt1 to hold tn up while tg falls
-xt3 tp tpg vb vb sg13_lv_pmos w=2u l=0.13u ng=2
-xt4 tg vcm tp vb sg13_lv_pmos w=2u l=0.13u ng=2
+xt3 tp tpg vb vb sg13_lv_pmos w=1u l=0.13u ng=1
+xt4 tg vcm tp vb sg13_lv_pmos w=3u l=0.13u ng=3  $ wider than xt3 to hold tp down while tg rises
 
 * level shifter for the pull-up gate
 xt5 tpg tqg vb vb sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -100,10 +101,14 @@ xt9 tqg tpg vb vb sg13_lv_pmos w=0.3u l=0.13u ng=1
 xt10 tqn vcm tqg vb sg13_lv_pmos w=1u l=0.13u ng=1
 xt11 tqn vdd tqm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xt12 tqm tsb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* The kicks flip the latch at once. With only the static branches the keepers have about 0.6 V of
-* drive at slow and the output stage conducts from vb to ground until the latch follows.
-xt13 tpg tsb cap_cmim w=2u l=2u
+* The static branches pull tpg only to vcm plus a threshold, which leaves xt3 0.58 V of drive at
+* slow. xt13 is nearly four times the node, so the enable edge takes tpg about
+* 0.8 vdd below vb at once. tpg then floats below the static level until the release kicks it back.
+xt13 tpg tsb cap_cmim w=4u l=4u
 xt14 tqg ts cap_cmim w=2u l=2u
+* The cascode nodes are kicked with their latch nodes, so a fast kick never puts vb across xt6 or xt10.
+xt18 tsn tsb cap_cmim w=2u l=2u
+xt19 tqn ts cap_cmim w=2u l=2u
 * clamps keep the pmos nodes within 1.5 V of vb
 xt15 vdd vdd tpg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xt16 vdd vdd tqg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -129,11 +134,11 @@ xc16 vdd vdd cqg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xc17 vdd vdd cp vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * top plate and mid switches
-xtsp top_p tg vcm vss sg13_lv_nmos w=4u l=0.13u ng=4  $ 256 ohm at slow, 0.09 ns with 360 fF
+xtsp top_p tg vcm vss sg13_lv_nmos w=4u l=0.13u ng=4  $ 280 ohm at slow, 0.12 ns with the top node
 xtsn top_n tg vcm vss sg13_lv_nmos w=4u l=0.13u ng=4
-* minimum size to keep mid below 1 fF, it has the reset and tracking cycles to settle
-xmsp mid_p tg vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ 1.5 ns with 330 fF at slow
-xmsn mid_n tg vcm vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* small to keep mid below 1 fF, wide enough to settle mid to about 1 mV within one reset cycle at slow
+xmsp mid_p tg vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmsn mid_n tg vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * bootstrap, p side
 * Two capacitors are charged to vdd apart and stacked in series while tracking, as in the improved
