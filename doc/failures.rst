@@ -89,7 +89,35 @@ Comparator offset at the edge of the calibration range
    to 0.41 to 0.45 mV. A smaller, neutralized input pair raised the code to
    0.50 to 0.51 mV but the offset in millivolts with it, to 21.9, 25.1 and
    20.1 codes on the extracted array (``signoff sim`` comp_offset, 20
-   samples). The row is open.
+   samples). A split of the offset by device group at slow put 1.59 mV rms
+   in the preamplifier pair, 1.03 mV in its cascodes (through the pair's
+   drain conductance), 0.87 mV in the StrongARM pair and 0.76 mV in its
+   cross-coupled NMOS. A 48u/0.3u pair with 25 fF cross capacitors, wider
+   cascodes, an 8u StrongARM pair and 0.5 um cross-coupled NMOS give 13.3,
+   15.0 and 13.6 codes at tt, slow and fast.
+
+Long cascodes lost their headroom at fast
+   To cut the cascodes' share of the offset, they were lengthened to
+   2u/0.4u and 4u/0.4u. The longer channel has a lower threshold, so the
+   pair's drain rose to 0.58 to 0.68 V at ff, 1.32 V and left the 4u/0.4u
+   cascode only 0.14 V. At fast the gain fell from 6.3 to 5.6 and the
+   input capacitance rose to 46 and 43 fF, against about 20 fF. The
+   cascodes stay short and are twice as wide instead (4u/0.13u ng=2).
+
+Switching mismatch off shifted every later draw
+   An offset split that set ``mm_ok=0`` on one device moved sample 1 from
+   1.29 to -3.60 mV with only a clock-buffer device switched off, because
+   the disabled device draws no random numbers. An unconnected twin of
+   each disabled device, with mismatch left on, keeps the sequence, and
+   the sample read 1.29 mV again.
+
+Larger pair slowed the MSB settling tail at fast
+   With the larger pair an MSB step at fast steers the whole tail into one
+   load and pulls that preamplifier output to 0.39 V. Its creep back
+   reaches the top plate through the cross capacitor, and msb_settle at
+   fast went from 1.68 to 2.46 ns (limit 4.0 ns). ``vcm_settle_ns`` at
+   slow went from 3.32 to 3.46 ns, near the 3.5 ns design target. A clamp
+   on the preamplifier outputs would remove the tail and was not tried.
 
 Cross capacitors passed the latch kick to the top plates
    The first neutralized input, with an 8u/0.26u StrongARM pair and 9 fF

@@ -30,12 +30,15 @@ xpre_tail pre_tail bias vss vss sg13_lv_nmos w=40u l=1u ng=20
 * a latch pair on the top plates drew about 30 fC from them at each strobe, and the unequal driver resistances
 * behind the plates turned that kick into an offset of up to 10 mV that followed the dac state. this pair is
 * static, so its charge never switches, and the cascodes keep the latch kick on pre_p and pre_n off the plates.
-* offset: 3.9 mV um / sqrt(20 um x 0.25 um) is 1.7 mV a device and 2.5 mV for the pair
-xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=20u l=0.25u ng=10
-xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=20u l=0.25u ng=10
-* small cascodes, because their drain to source capacitance carries the latch kick back to the pair
-xpre_cas_p pre_n vdd pre_x_n vss sg13_lv_nmos w=2u l=0.13u
-xpre_cas_n pre_p vdd pre_x_p vss sg13_lv_nmos w=2u l=0.13u
+* offset: 3.9 mV um / sqrt(48 um x 0.3 um) is 1.0 mV a device and 1.5 mV for the pair. the 2 nm length
+* mismatch does not shrink with width, so the channel is longer than minimum.
+xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=48u l=0.3u ng=24
+xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=48u l=0.3u ng=24
+* the cascode threshold mismatch reaches the input through the pair's drain conductance, about 1 mV at
+* 2u/0.13u, so they are twice as wide. they stay short, because at 0.4 um the lower threshold left them
+* too little drain voltage at fast, and the input capacitance rose to 43 fF.
+xpre_cas_p pre_n vdd pre_x_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpre_cas_n pre_p vdd pre_x_p vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 2 uA bleeds keep each cascode on when a large input steers the whole tail to the other side. without
 * them the idle cascode source crept up 30 mV in 10 ns and pulled its top plate through the pair's
 * gate-drain capacitance, 0.5 mV after an msb transition at slow.
@@ -44,26 +47,30 @@ xbleed_n pre_x_p bias vss vss sg13_lv_nmos w=0.8u l=1u
 * rppd for its 1.5% um mismatch, about 0.3 mV at the input
 xpre_load_p vdd pre_n vss rppd w=1u l=23u
 xpre_load_n vdd pre_p vss rppd w=1u l=23u
-* about 14 fF of mim and the cross capacitors below set the output pole near 0.65 GHz at slow. the mim
-* also holds down the latch kick on pre_p and pre_n, which the cross capacitors pass to the top plates.
-xpre_pole_p pre_n vss cap_cmim w=3u l=3u
-xpre_pole_n pre_p vss cap_cmim w=3u l=3u
+* about 6 fF of mim, the cross capacitors below and the latch pair set the output pole near 0.33 GHz at slow.
+* the mim also holds down the latch kick on pre_p and pre_n, which the cross capacitors pass to the top plates.
+xpre_pole_p pre_n vss cap_cmim w=2u l=2u
+xpre_pole_n pre_p vss cap_cmim w=2u l=2u
 
 * input capacitance neutralization
-* pre_p follows inp with the preamplifier gain a, so each cross capacitor takes (a - 1) x 10.6 fF off the
-* 45 to 60 fF that the pair puts on a top plate, which leaves 11 to 17 fF. the loop through the top node
-* has a gain of a x 10.6 fF over its 340 to 420 fF, at most 0.17, so it is stable.
-xneutral_p inp pre_p cap_cmim w=2.6u l=2.6u
-xneutral_n inn pre_n cap_cmim w=2.6u l=2.6u
+* pre_p follows inp with the preamplifier gain a, so each cross capacitor takes (a - 1) x 25 fF off the
+* 97 to 160 fF that the pair puts on a top plate, which leaves -6 to 17 fF. the loop through the top node
+* has a gain of a x 25 fF over its 340 to 420 fF, at most 0.5, so it is stable.
+* an msb step at fast steers the whole tail into one load and pulls that output to 0.39 V. its slow creep back
+* then reaches the top plate through the cross capacitor and sets msb settling there, 2.5 ns where
+* 21 fF on a 40u/0.25u pair gave 1.7 ns.
+xneutral_p inp pre_p cap_cmim w=4.05u l=4.05u
+xneutral_n inn pre_n cap_cmim w=4.05u l=4.05u
 
 * strongarm latch
 * the tail keeps its former size, so the strobe buffer load and delay stay the same
 xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* a small pair kicks pre_p and pre_n less, and its 5.4 mV offset is divided by the preamplifier gain of 3.6 to 5.5
-xinput_p int_p pre_p tail vss sg13_lv_nmos w=4u l=0.26u ng=2
-xinput_n int_n pre_n tail vss sg13_lv_nmos w=4u l=0.26u ng=2
-xlatch_np set_b reset_b int_p vss sg13_lv_nmos w=4u l=0.13u ng=2
-xlatch_nn reset_b set_b int_n vss sg13_lv_nmos w=4u l=0.13u ng=2
+* a small pair kicks pre_p and pre_n less, and its 3.8 mV offset is divided by the preamplifier gain of 4.4 to 6.6
+xinput_p int_p pre_p tail vss sg13_lv_nmos w=8u l=0.26u ng=4
+xinput_n int_n pre_n tail vss sg13_lv_nmos w=8u l=0.26u ng=4
+* long channels for matching, since regeneration has time to spare
+xlatch_np set_b reset_b int_p vss sg13_lv_nmos w=4u l=0.5u ng=2
+xlatch_nn reset_b set_b int_n vss sg13_lv_nmos w=4u l=0.5u ng=2
 xlatch_pp set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xlatch_pn reset_b set_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xprecharge_sp set_b strobe vdd vdd sg13_lv_pmos w=1u l=0.13u
