@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked from the specification and the plan alone. A second
-reading of the plan added cases C1 to C3. Each row gives the failing case, its
-severity, the fix and the test or run that covers it in this repository. A
-row whose cover belongs to later work says so. Figures in the last column
-come from the clean-clone CI run of commit 9047ea5 on 2026-12-20, except
-where a row names its own run.
+reading of the plan added cases C1 to C3. After the first circuit landed, a
+second review read its netlists, waveforms and CI logs and added W1 to W4
+and D1 to D5. Each row gives the failing case, its severity, the fix and the
+test or run that covers it in this repository. A row whose cover belongs to
+later work says so. Every figure names its run. Block runs are ``signoff
+sim`` at the corner named, with the array as its extracted netlist unless
+the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,13 +28,12 @@ where a row names its own run.
      - The sampler's booster is pumped by ``clk`` from power-up. The
        controller holds ``top_rst`` in reset and in the wait.
      - ``startup`` bench (reset held low, clock running, controls held as
-       the controller holds them in reset): 6, 10 and 6 cycles at tt, slow
-       and fast. ``convert`` prints ``preset_top_p_lsb`` and
-       ``preset_top_n_lsb``, the top plates against VCM at the end of the
-       first preset. They are within 0.001 LSB at tt and fast, but 101 and
-       -105 LSB at slow, where the top-plate gate driver cannot close the
-       switches within a one-cycle ``top_rst`` pulse. That case is open and
-       listed in signoff/pending.
+       the controller holds them in reset) watches both the booster and
+       the top-plate switch gate: 6, 10 and 7 cycles at tt, slow and fast
+       (block runs of 2026-12-21). ``convert`` prints ``preset_top_p_lsb``
+       and ``preset_top_n_lsb``, the top plates against VCM at the end of
+       the first preset: -0.0009 and -0.0005 LSB at slow (convert at slow,
+       2026-12-21), after the top gate was mended (W1).
    * - R2
      - ``top_rst`` falling on the same edge as the calibration flip lets a
        0.1 ns race move D_mis(M5) by about 2.6 codes.
@@ -54,11 +55,15 @@ where a row names its own run.
      - Expected codes computed from the netlist copy miss the kit's own
        capacitor draw and extracted coupling.
      - high
-     - Expected codes come from the residues measured at the top plates in
-       the same run and sample.
-     - ``make review-r4`` runs ``calibrate`` with the bench's draw at zero
-       and the kit's mismatch on, within 1 code. At tt its two samples gave
-       0.40 and 0.22 codes (run of 2026-12-20).
+     - Expected codes come from the capacitances that the run simulates
+       (W3, D4).
+     - ``calibrate`` prints every array capacitor's value in the same run,
+       after the kit's corner and mismatch scales and the bench's 1% draw,
+       and sums them into net-to-net capacitances, extracted coupling
+       included. ``make review-r4`` (draw at zero, kit mismatch on) was run
+       on 2026-12-20 with the earlier residue comparison, which gave 0.40
+       and 0.22 codes at tt. It was not rerun with the capacitance
+       comparison.
    * - R5
      - Settling measured on the bottom plates reads 2.2 times too fast,
        because the top-plate switch adds its own time constant.
@@ -95,23 +100,27 @@ where a row names its own run.
        the bootstrapped NMOS.
      - medium
      - Drivers and switches are sized for the worse temperature.
-     - Crossing runs at ss, 1.08 V, 85 C come with the closing of the
-       corners.
+     - Crossing runs of 2026-12-21, listed below the table. At ss, 1.08 V,
+       85 C every block bench is faster than at -40 C.
    * - R10
      - A booster sized at ff, 1.32 V, bcs reaches 2.16 V with wcs
        capacitors, 1.56 V across the top-plate switch.
      - low
      - Stress is checked at 1.32 V with wcs capacitors, switching at 1.08 V
        with bcs capacitors.
-     - Crossing runs and a stress figure come with the closing of the
-       corners.
+     - Project row ``stress``, the largest voltage between two terminals of
+       any sampler device over a track and a reset cycle: 1.369, 1.421 and
+       1.452 V at tt, slow and fast, and 1.452 V at ff, 1.32 V, 85 C with
+       wcs capacitors (block runs of 2026-12-21, the last from a copy of
+       the configuration with that corner added). Switching at 1.08 V with
+       bcs capacitors is the ff, 1.08 V crossing below.
    * - R11
      - Capacitance from ``mid`` to anything but its own capacitors shrinks
        every LSB weight (5 fF costs about 0.9 dB).
      - medium
-     - ``mid`` is held below 1 fF per side.
-     - The schematic's ``mid`` wire load is 0.4 fF per side plus the mid
-       switch's junction. The extracted figure comes with the layout.
+     - Replaced by C3, which balances the strays to ground against the
+       stray to ``top``.
+     - Project row ``mid_coupling`` on the extracted array (C3).
    * - C1
      - Input-dependent tracking delay of the sampling switch distorts a
        4.9 MHz input, and the model, which samples ideally, cannot see it.
@@ -133,4 +142,166 @@ where a row names its own run.
      - The extracted difference between the ``mid`` to ground capacitance
        and 31 times the ``mid`` to ``top`` capacitance is held below 1 fF per
        side, by separating or shielding the two nets.
-     - Open: comes with the layout, and is listed in signoff/pending.
+     - Project row ``mid_coupling`` of signoff/cdac.toml on the extracted
+       array: 0.057 fF per side (C(mid to ground) 12.65 fF against 31 times
+       0.41 fF to ``top``), with a tab of the bridge's bottom plate under the
+       ``mid`` stub as the trim. The planted layout fault
+       ``bridge_tab_under_mid_stub`` gives 4.5 fF.
+   * - W1
+     - At ss, 1.08 V, -40 C the top-plate switch gate rose over about
+       15 ns, so a one-cycle ``top_rst`` left the calibration presets about
+       100 LSB off, and conversion and calibration failed at slow.
+     - high
+     - A kick capacitor nearly four times the level shifter's pull-up gate
+       drives that gate about 0.8 vdd below the boosted level at once.
+     - Project row ``top_gate_rise`` (90% of the drive within 1.5 ns of
+       ``top_rst`` or ``track``): 0.651, 1.069 and 0.509 ns at tt, slow and
+       fast (block runs of 2026-12-21). ``convert`` at slow: 0.684 LSB (clean-clone CI run of commit ae223da on
+       2026-12-21).
+       ``calibrate`` at slow: 0.254 and 0.395 codes in its two samples
+       (block run of 2026-12-21).
+   * - W2
+     - ``sampled`` integrated the input current, which counts the input
+       switches' junctions and the bootstrap's strays.
+     - medium
+     - The bench counts the charge that a one-sided input step moves
+       through the top-plate switches, with a no-step cycle subtracted.
+     - ``sampled``: 352.4, 383.1 and 319.7 fF at tt, slow and fast (block
+       runs of 2026-12-21). On the schematic array an earlier version read
+       339.1 fF against 337.8 fF of MSB units printed in the same run.
+   * - W3
+     - ``calibrate`` took its expected codes from residues of the same
+       transient, so a preset that went wrong moved both numbers together.
+     - medium
+     - Expected codes come from the capacitances read in the same run
+       (R4), by the calibration's own equation in ``eskar.capacitance``,
+       with the residue comparison kept as ``residue_code_error``.
+     - ``calibrate`` at every corner, two samples. At tt with nominal
+       devices it gave 0.506 codes against the capacitances and 0.270
+       against the residues (block run of 2026-12-21).
+   * - W4
+     - The operating points of track, msb_settle, sampled and startup
+       converged only by ngspice's transient fallback.
+     - medium
+     - These benches, top_gate and stress start with ``uic`` from zero
+       under a supply ramp.
+     - signoff printed no fallback note in the block runs of 2026-12-21.
+   * - D1
+     - An offset row in millivolts passed a comparator whose 3-sigma offset
+       was 28 codes at fast.
+     - high
+     - Project row ``comparator_offset``: a search through the array in
+       each of 20 kit mismatch samples a corner, divided by the same run's
+       top-plate step of one L1 unit, 3 sigma within 20 codes.
+     - ``comparator_offset`` with 20 samples a corner (block runs of
+       2026-12-21): 20.1, 20.7 and 20.3 codes at tt, slow and fast with the
+       first comparator, 21.9, 25.1 and 20.1 with a smaller neutralized
+       pair, and 13.3, 15.0 and 13.6 codes with the larger neutralized pair
+       and latch devices now in the design (offset sigma 2.30, 2.48 and
+       2.23 mV, one code 0.50 to 0.51 mV).
+   * - D2
+     - The top switches open first, so kT/C is frozen on the whole top node,
+       and the comparator's input took 85 to 120 fF of it.
+     - high
+     - A smaller comparator input pair whose input capacitance is cancelled
+       by cross capacitors to the preamplifier outputs, 11 to 16 fF a pin.
+       ``sampled`` prints ``top_node_ff`` and ``noise_cap_ff``.
+     - One L1 code is 0.50 to 0.51 mV at the top plates, against 0.41 to
+       0.46 mV before, so the plates keep 0.85 to 0.88 of the signal on the
+       extracted array (0.92 to 0.94 on the schematic array). ``sampled``
+       gives ``noise_cap_ff`` of 293, 312 and 274 fF at tt, slow and fast.
+       The extracted array's own strays keep the fast corner just under
+       the 0.87 target.
+   * - D3
+     - One CI run took 343 CPU minutes, and the extracted array, the new
+       rows and the faults add to it.
+     - high
+     - One decode serves both plates of a bit (1232 driver devices become
+       748), and KLU solves every transient. Faults name block rows. The
+       two configurations run at once.
+     - The paired drivers and KLU took convert at tt from 2513 to 1762 CPU
+       seconds with the same eight codes, and msb_settle from 253 to
+       178 CPU seconds at slow. Calibration residues at tt moved by at most
+       0.005 codes (block runs of 2026-12-21). The clean-clone CI run of
+       commit ae223da took 34.7 minutes and 250 CPU minutes on 8 cores,
+       with the extracted array, the new rows and two faults.
+   * - D4
+     - Expected codes from each MIM instance's value miss extracted
+       coupling, and 0.33 fF from ``top_p`` to ``bp_p5`` moves D_mis(M5)
+       by half a code.
+     - medium
+     - ``calibrate`` sums the MIM values and every extracted capacitor into
+       net-to-net capacitances, the other side's nets with the opposite
+       sign, and solves the top and ``mid`` nodes of both sides together.
+     - ``calibrate`` on the extracted array; pytest cases of
+       ``eskar.capacitance`` with coupling to each side's plates.
+   * - D5
+     - A bootstrap on VCM charged only while its switch is open would never
+       charge, because ``top_rst`` is held from power-up.
+     - medium
+     - The top gate is driven by the booster's level, which ``clk`` pumps
+       from power-up, and ``startup`` watches the top gate as well.
+     - ``startup``: the top gate settles in 6, 10 and 6 cycles at tt, slow
+       and fast (block runs of 2026-12-21).
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at corners that the
+specification's ranges allow but the locked corners do not hold. The
+configuration used is the project's own with four more corners, written
+for these runs and not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench and figure
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, 85 C
+     - tt, wcs capacitors
+     - tt, bcs capacitors
+     - Limit
+   * - ``msb_settle`` ``settle_ns``
+     - 2.077
+     - 2.452
+     - 1.106
+     - 1.047
+     - 4.0 ns
+   * - ``msb_settle`` ``vcm_settle_ns``
+     - 2.030
+     - 1.511
+     - 2.043
+     - 1.657
+     - 3.5 ns target
+   * - ``comp_delay`` ``delay_ns``
+     - 0.692
+     - 0.436
+     - 0.407
+     - 0.405
+     - 2.0 ns
+   * - ``top_gate`` ``top_gate_ns``
+     - 0.965
+     - 0.676
+     - 0.597
+     - 0.720
+     - 1.5 ns
+   * - ``track`` ``settle_ns``
+     - 2.448
+     - not run
+     - not run
+     - not run
+     - 8.3 ns
+   * - ``convert`` ``code_error_lsb``
+     - 0.684
+     - not run
+     - not run
+     - not run
+     - 1.5 LSB
+
+Every run was made on 2026-12-21 with the array extracted. The msb_settle
+and comp_delay runs and the convert run are of the design as committed in
+ae223da. The top_gate and track runs were made while the comparator was
+still being resized, with the sampler as committed. Nothing stopped working
+or missed a row at these corners, so no case was added as a row. The
+stress figure at ff, 1.32 V with wcs capacitors is in R10.

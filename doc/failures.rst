@@ -200,6 +200,23 @@ Top-plate switches too slow to close at slow
    after ``top_rst`` or ``track`` rises at slow, and the first preset of
    the convert bench at slow leaves the top plates within 0.001 LSB of VCM.
 
+Release step that follows the preset polarity (open)
+   At fast, with device mismatch, the calibration codes of the second
+   sample were 1.02 codes from the capacitances on M5 (calibrate at fast,
+   2026-12-21). The top plates already moved when the top-plate switches
+   opened, by -0.19 mV after a positive preset and +0.51 mV after a
+   negative one, and the rest of each residue matched the capacitances
+   within 0.05 codes. The part that follows the polarity, 0.35 mV, is
+   0.71 codes on M5 and scales with the capacitor, because the preset puts
+   the lower capacitors' bottom plates on the other reference. At slow the
+   same bench agreed within 0.05 codes. A release bench (preset and
+   release alone, two mismatch samples at fast) gave polarity-dependent
+   steps of 0.11 and 0.07 mV with nominal sizes. Slowing the fall of the
+   top-plate gate (xt1 at 0.3u/0.5u), so that the channel charge would
+   leave through the VCM side, made them 0.36 and 0.29 mV, so the change
+   was not kept. The cause is not found yet, and the calibration row is
+   open at fast.
+
 Top-plate gate latch held by its own pull-downs
    A cross-coupled NMOS pair to VCM was added to the top gate's level
    shifter to pull its PMOS gate to VCM. The static branches reach only
