@@ -41,7 +41,7 @@ Every figure below was measured by `make test` in the clean-clone CI run of comm
 | MSB transition, `cdac.toml` | at most 4.0 | 1.060 | 3.304 | 2.459 | ns |
 | mid rule, \|C(mid to ground) - 31 C(mid to top)\| (project row) | at most 1 | 0.057 | 0.057 | 0.057 | fF |
 
-The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9) and adds 437 fF of extracted wiring capacitance. Both planted faults in the configurations were caught: `short_preamp_load` raises the comparator noise at tt, and `bridge_tab_under_mid_stub` moves the mid rule. The offset row now runs at every corner. Run alone after that change (`signoff sim signoff/eskar.toml comp_offset` on 2026-12-21), it gave 3-sigma bounds of -13.3 to 12.7, -15.0 to 14.1 and -13.6 to 13.3 codes at tt, slow and fast. The crossings of the specification's ranges are in the design review.
+The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9) and adds 437 fF of extracted wiring capacitance. Both planted faults in the configurations were caught: `short_preamp_load` raises the comparator noise at tt, and `bridge_tab_under_mid_stub` moves the mid rule. The offset row now runs at every corner. The clean-clone CI run of the next commit, c4311e1, gave 3-sigma bounds of -13.3 to 12.7, -15.0 to 14.1 and -13.6 to 13.3 codes at tt, slow and fast, and the same figures as above for every other row. It took 37.5 minutes of wall time and 283 CPU minutes. The crossings of the specification's ranges are in the design review.
 
 ![CDAC layout](doc/cdac_layout.png)
 
