@@ -5,40 +5,26 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from eskar.capacitance import subcircuit  # noqa: E402
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = (("gate", "source", 1, 2), ("gate", "drain", 1, 0), ("drain", "source", 0, 2))
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_subckt(text, name):
     """Ports and (device, drain, gate, source) of every sg13_lv device in subckt name."""
-    ports, devices, inside = None, [], False
-    for line in logical_lines(text):
+    ports, lines = subcircuit(text, name)
+    devices = []
+    for line in lines:
         fields = line.lower().split()
-        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
-            ports, inside = fields[2:], True
-        elif inside and fields[0] == ".ends":
-            break
-        elif inside and fields[0].startswith("x"):
+        if fields[0].startswith("x"):
             model = next((f for f in fields[1:] if "=" not in f and f in DEVICES), None)
             if model is not None:
                 if fields.index(model) < 5:
                     raise ValueError(f"device {fields[0]} has fewer than four terminals")
                 devices.append((fields[0], fields[1], fields[2], fields[3]))
-    if ports is None:
-        raise ValueError(f"no subckt {name}")
     if not devices:
         raise ValueError(f"subckt {name} holds no sg13_lv device")
     return ports, devices

@@ -23,7 +23,7 @@ def subcircuit(text, name):
     """The ports and the joined element lines of one subcircuit."""
     lines, ports, inside = [], None, False
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

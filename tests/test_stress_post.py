@@ -47,12 +47,16 @@ def test_netlist_terminals():
     assert devices == [("xn1", "n1", "a", "vss"), ("xp1", "n1", "b", "vdd")]
 
 
+def stress_of(tmp_path, rows):
+    write_raw(tmp_path / "s.raw", NAMES, rows)
+    ports, devices = read_subckt(NETLIST, "sampler")
+    return max_stress(ports, devices, read_raw(tmp_path / "s.raw"))
+
+
 def test_known_answer(tmp_path):
     # xp1: gate b at 0.1 V, source vdd at 1.3 V, so 1.2 V gate to source
     rows = [[0, 0.2, 0.5, 1.2, 0.6], [1e-9, 0.9, 0.1, 1.3, 0.5]]
-    write_raw(tmp_path / "s.raw", NAMES, rows)
-    ports, devices = read_subckt(NETLIST, "sampler")
-    value, device, pair = max_stress(ports, devices, read_raw(tmp_path / "s.raw"))
+    value, device, pair = stress_of(tmp_path, rows)
     assert value == pytest.approx(1.2)
     assert (device, pair) == ("xp1", "gate-source")
 
@@ -64,18 +68,14 @@ def test_known_answer(tmp_path):
 def test_unequal_extremes_in_both_orders(tmp_path, first, second, device):
     # xn1 sees a alone and xp1 sees b alone, each at its own time point
     rows = [[0, first, 0, 0, 0], [1e-9, 0, second, 0, 0]]
-    write_raw(tmp_path / "s.raw", NAMES, rows)
-    ports, devices = read_subckt(NETLIST, "sampler")
-    value, worst, pair = max_stress(ports, devices, read_raw(tmp_path / "s.raw"))
+    value, worst, pair = stress_of(tmp_path, rows)
     assert value == pytest.approx(1.45)
     assert (worst, pair) == (device, "gate-source")
 
 
 def test_worst_is_not_the_last_device(tmp_path):
     rows = [[0, 1.4, 0.6, 0.6, 0.6], [1e-9, 1.4, 0.6, 0.6, 0.6]]
-    write_raw(tmp_path / "s.raw", NAMES, rows)
-    ports, devices = read_subckt(NETLIST, "sampler")
-    value, device, pair = max_stress(ports, devices, read_raw(tmp_path / "s.raw"))
+    value, device, pair = stress_of(tmp_path, rows)
     assert value == pytest.approx(1.4)
     assert (device, pair) == ("xn1", "gate-source")
 
