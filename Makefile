@@ -72,6 +72,7 @@ review-r5: deps
 	mkdir -p build/review-r5
 	git ls-files | tar -cf - -T - | tar -xf - -C build/review-r5
 	cd build/review-r5 && patch -p1 < tests/faults/narrow_top_switch.patch
+	$(MAKE) -C build/review-r5 layout
 	cd build/review-r5 && signoff sim signoff/eskar.toml track --corner slow
 
 clean:

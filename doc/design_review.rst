@@ -40,17 +40,22 @@ the row says schematic.
      - high
      - A release cycle with nothing else moving separates preset and flip.
      - ``calibrate`` at every corner; ``make review-r2`` runs it at tt with
-       ``top_rst`` delayed 0.5 ns in the deck, nominal devices. It gave the same
-       four codes as the undelayed run (+0.5, -1.5, -0.5, +0.5) and a code
-       error of 0.28 (run of 2026-12-20).
+       ``top_rst`` delayed 0.5 ns in the deck, nominal devices. It gave codes
+       of -1.5, -1.5, -0.5 and +0.5 against -2.5, -1.5, -0.5 and -0.5
+       undelayed, so M5 and M2 moved by one step of the quantizer, and
+       code errors of 0.412 and 0.617 against the capacitances (runs of
+       2026-12-21 with the drivers as committed; 0.28 in a run of
+       2026-12-20 on the schematic array).
    * - R3
      - The flip moves 16 units through VCM and was quantized in the same
        half cycle, so the sign decision was 2.4 codes off at slow.
      - medium
      - A settle cycle follows the flip.
      - ``msb_settle`` prints ``vcm_settle_ns`` (16 units from VREF+ back to
-       VCM) at every corner, against a design target of 3.5 ns: 0.72, 3.25
-       and 0.55 ns at tt, slow and fast.
+       VCM) at every corner, against a design target of 3.5 ns: 1.84, 3.25
+       and 1.57 ns at tt, slow and fast (block runs of 2026-12-21 of the
+       drivers as committed). The wider VREF+ PMOS first took slow to
+       3.50 ns, and the VCM PMOS grew from 0.5 to 0.6 um a unit.
    * - R4
      - Expected codes computed from the netlist copy miss the kit's own
        capacitor draw and extracted coupling.
@@ -60,10 +65,10 @@ the row says schematic.
      - ``calibrate`` prints every array capacitor's value in the same run,
        after the kit's corner and mismatch scales and the bench's 1% draw,
        and sums them into net-to-net capacitances, extracted coupling
-       included. ``make review-r4`` (draw at zero, kit mismatch on) was run
-       on 2026-12-20 with the earlier residue comparison, which gave 0.40
-       and 0.22 codes at tt. It was not rerun with the capacitance
-       comparison.
+       included. ``make review-r4`` (draw at zero, kit mismatch on) gave
+       0.302 and 0.423 codes against the capacitances and 0.279 and 0.415
+       against the residues in its two samples at tt (run of 2026-12-21
+       with the drivers as committed).
    * - R5
      - Settling measured on the bottom plates reads 2.2 times too fast,
        because the top-plate switch adds its own time constant.
@@ -73,8 +78,9 @@ the row says schematic.
      - ``track`` at every corner, against the steady state of the
        voltage across the capacitors. ``make review-r5`` applies a
        deliberately narrow top-plate switch (0.15 um wide, 0.4 um long) to a
-       copy. At slow its sample ends 104 LSB from the steady state, so the
-       row gets no value and fails.
+       copy. At slow its sample ends 123 LSB from the steady state, so the
+       row gets no value and fails (run of 2026-12-21, which also builds the
+       copy's layout now).
    * - R6
      - One quantization per residue leaves 45% of draws below 56 dB at 85 C.
      - high
@@ -99,7 +105,9 @@ the row says schematic.
      - At ss and 1.08 V, 85 C is slower than -40 C for the VREF+ PMOS and
        the bootstrapped NMOS.
      - medium
-     - Drivers and switches are sized for the worse temperature.
+     - Drivers and switches are sized for the worse temperature. The VREF+
+       PMOS is twice the VREF- NMOS, which also holds the two references'
+       paths within 0.6 to 1.4 times each other from slow to fast.
      - Crossing runs of 2026-12-21, listed below the table. At ss, 1.08 V,
        85 C every block bench is faster than at -40 C.
    * - R10
@@ -158,8 +166,8 @@ the row says schematic.
        ``top_rst`` or ``track``): 0.651, 1.069 and 0.509 ns at tt, slow and
        fast (block runs of 2026-12-21). ``convert`` at slow: 0.684 LSB (clean-clone CI run of commit ae223da on
        2026-12-21).
-       ``calibrate`` at slow: 0.254 and 0.395 codes in its two samples
-       (block run of 2026-12-21).
+       ``calibrate`` at slow: 0.308 and 0.346 codes in its two samples
+       (block run of 2026-12-21 with the drivers as committed).
    * - W2
      - ``sampled`` integrated the input current, which counts the input
        switches' junctions and the bootstrap's strays.
@@ -177,8 +185,12 @@ the row says schematic.
        (R4), by the calibration's own equation in ``eskar.capacitance``,
        with the residue comparison kept as ``residue_code_error``.
      - ``calibrate`` at every corner, two samples. At tt with nominal
-       devices it gave 0.506 codes against the capacitances and 0.270
-       against the residues (block run of 2026-12-21).
+       devices it gave 0.617 codes against the capacitances and 0.419
+       against the residues (block run of 2026-12-21 with the drivers as
+       committed). Comparing with the capacitances found the release step
+       that followed the preset polarity, up to 1.09 codes at tt in the
+       second sample; it is mended in the drivers (design failure notes,
+       Drivers).
    * - W4
      - The operating points of track, msb_settle, sampled and startup
        converged only by ngspice's transient fallback.
@@ -263,16 +275,16 @@ for these runs and not committed.
      - tt, bcs capacitors
      - Limit
    * - ``msb_settle`` ``settle_ns``
-     - 2.077
-     - 2.452
-     - 1.106
-     - 1.047
+     - 1.913
+     - 2.485
+     - 1.086
+     - 0.995
      - 4.0 ns
    * - ``msb_settle`` ``vcm_settle_ns``
-     - 2.030
-     - 1.511
-     - 2.043
-     - 1.657
+     - 1.789
+     - 1.536
+     - 2.050
+     - 1.665
      - 3.5 ns target
    * - ``comp_delay`` ``delay_ns``
      - 0.692
@@ -300,8 +312,11 @@ for these runs and not committed.
      - 1.5 LSB
 
 Every run was made on 2026-12-21 with the array extracted. The msb_settle
-and comp_delay runs and the convert run are of the design as committed in
-ae223da. The top_gate and track runs were made while the comparator was
+runs are of the drivers as committed with the balanced VREF+ PMOS; before
+that change they gave 2.077, 2.452, 1.106 and 1.047 ns for ``settle_ns``.
+The convert run at ss, 1.08 V, 85 C is of the design as committed here
+and gave 0.684 LSB, the same as before the change. The comp_delay runs are
+of the design as committed in ae223da. The top_gate and track runs were made while the comparator was
 still being resized, with the sampler as committed. Nothing stopped working
 or missed a row at these corners, so no case was added as a row. The
 stress figure at ff, 1.32 V with wcs capacitors is in R10.

@@ -200,23 +200,6 @@ Top-plate switches too slow to close at slow
    after ``top_rst`` or ``track`` rises at slow, and the first preset of
    the convert bench at slow leaves the top plates within 0.001 LSB of VCM.
 
-Release step that follows the preset polarity (open)
-   At fast, with device mismatch, the calibration codes of the second
-   sample were 1.02 codes from the capacitances on M5 (calibrate at fast,
-   2026-12-21). The top plates already moved when the top-plate switches
-   opened, by -0.19 mV after a positive preset and +0.51 mV after a
-   negative one, and the rest of each residue matched the capacitances
-   within 0.05 codes. The part that follows the polarity, 0.35 mV, is
-   0.71 codes on M5 and scales with the capacitor, because the preset puts
-   the lower capacitors' bottom plates on the other reference. At slow the
-   same bench agreed within 0.05 codes. A release bench (preset and
-   release alone, two mismatch samples at fast) gave polarity-dependent
-   steps of 0.11 and 0.07 mV with nominal sizes. Slowing the fall of the
-   top-plate gate (xt1 at 0.3u/0.5u), so that the channel charge would
-   leave through the VCM side, made them 0.36 and 0.29 mV, so the change
-   was not kept. The cause is not found yet, and the calibration row is
-   open at fast.
-
 Top-plate gate latch held by its own pull-downs
    A cross-coupled NMOS pair to VCM was added to the top gate's level
    shifter to pull its PMOS gate to VCM. The static branches reach only
@@ -263,6 +246,52 @@ Boosted level of 3.56 V from a DC operating point
 
 Drivers
 -------
+
+Release step that follows the preset polarity
+   At fast, with device mismatch, the calibration codes of the second
+   sample were 1.02 codes from the capacitances on M5, and 1.09 at tt
+   (calibrate at fast and tt, 2026-12-21). The top plates already moved
+   when the top-plate switches opened, by -0.19 mV after a positive preset
+   and +0.51 mV after a negative one at fast, and the rest of each residue
+   matched the capacitances within 0.05 codes. The part that follows the
+   polarity, 0.35 mV, is 0.71 codes on M5 and scales with the capacitor,
+   because the preset puts the lower capacitors' bottom plates on the other
+   reference. At slow the same bench agreed within 0.05 codes.
+
+   Attempt 1 read the residues at each step and found the step at the
+   release. Attempt 2 slowed the fall of the top-plate gate (xt1 at
+   0.3u/0.5u), so that the channel charge would leave through the VCM side;
+   in a release bench (preset and release alone, two mismatch samples at
+   fast) the polarity-dependent steps grew from 0.11 and 0.07 mV to 0.36
+   and 0.29 mV, and the change was not kept.
+
+   Attempt 3 recorded the references and the bottom plates through the
+   release (the calibrate deck cut after the M5 group, tt, fast and slow,
+   second mismatch sample). The falling gate pulls the top plates about
+   18 mV down, and through the array every bottom plate follows until its
+   driver pulls it back. 0.3 ns after the release the plates on VREF+ were
+   10.1 mV low and those on VREF- 4.1 mV low at tt: the VREF+ PMOS had
+   2.4 times the resistance of the VREF- NMOS of the same width (3.4
+   against 1.4 kohm um at tt, 2.8 against 1.0 at ff 85 C, 4.0 against 3.4
+   at ss -40 C, which is why slow agreed). While the switch still conducts,
+   the side whose plates recover more slowly keeps less of the channel
+   charge, and which side that is follows the preset. A narrower top switch
+   (3 um) made the step larger (0.39 mV at tt). The VREF+ PMOS at twice
+   the VREF- NMOS width brings the two paths within 0.6 to 1.4 times each
+   other, and in the same probe the polarity-dependent step fell to 0.024,
+   0.068 and 0.119 mV at tt, slow and fast, against 0.244, 0.037 and
+   0.356 mV before. The decode NANDs that drive those gates, which the
+   probe left at their former size, now grow with them. ``calibrate``
+   then gave 0.258 and 0.372, 0.308 and 0.346, and 0.520 and 0.556 codes
+   at tt, slow and fast (block runs of 2026-12-21), and the residues agree
+   with the capacitances within 0.07 codes at tt.
+
+Wider VREF+ junctions slowed the return to VCM
+   With the VREF+ PMOS at twice its width, ``vcm_settle_ns`` at slow rose
+   from 3.46 to 3.504 ns, over the 3.5 ns target for 16 units returning to
+   VCM (msb_settle at slow, 2026-12-21), because the plate carries the
+   larger junction. The VCM PMOS grew from 0.5 to 0.6 um a unit, and the
+   bench gave 3.25 ns, with ``settle_ns`` at slow from 3.25 to 3.06 ns.
 
 Shared decode slowed the return to VCM
    One decode now serves both plates of a bit, with ``up`` and ``dn``

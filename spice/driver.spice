@@ -7,15 +7,16 @@
 xoffb_n offb off vss vss sg13_lv_nmos w=0.3u l=0.13u
 xoffb_p offb off vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-xepb_n1 epb up x1 vss sg13_lv_nmos w={0.6u+0.04u*units} l=0.13u
-xepb_n2 x1 offb vss vss sg13_lv_nmos w={0.6u+0.04u*units} l=0.13u
-xepb_p1 epb up vdd vdd sg13_lv_pmos w={0.6u+0.04u*units} l=0.13u
-xepb_p2 epb offb vdd vdd sg13_lv_pmos w={0.6u+0.04u*units} l=0.13u
+* the nands carry the wide vref+ pmos gates, 0.89 um of gate a unit, so they grow at 0.06 um a unit
+xepb_n1 epb up x1 vss sg13_lv_nmos w={0.6u+0.06u*units} l=0.13u
+xepb_n2 x1 offb vss vss sg13_lv_nmos w={0.6u+0.06u*units} l=0.13u
+xepb_p1 epb up vdd vdd sg13_lv_pmos w={0.6u+0.06u*units} l=0.13u
+xepb_p2 epb offb vdd vdd sg13_lv_pmos w={0.6u+0.06u*units} l=0.13u
 
-xenb_n1 enb dn x2 vss sg13_lv_nmos w={0.6u+0.04u*units} l=0.13u
-xenb_n2 x2 offb vss vss sg13_lv_nmos w={0.6u+0.04u*units} l=0.13u
-xenb_p1 enb dn vdd vdd sg13_lv_pmos w={0.6u+0.04u*units} l=0.13u
-xenb_p2 enb offb vdd vdd sg13_lv_pmos w={0.6u+0.04u*units} l=0.13u
+xenb_n1 enb dn x2 vss sg13_lv_nmos w={0.6u+0.06u*units} l=0.13u
+xenb_n2 x2 offb vss vss sg13_lv_nmos w={0.6u+0.06u*units} l=0.13u
+xenb_p1 enb dn vdd vdd sg13_lv_pmos w={0.6u+0.06u*units} l=0.13u
+xenb_p2 enb offb vdd vdd sg13_lv_pmos w={0.6u+0.06u*units} l=0.13u
 
 * nor3 with a stacked pmos, sized 3x to match the nand pull-down
 * it drives both sides' long vcm nmos gates, about 60 fF at 16 units, so it grows with them
@@ -34,13 +35,17 @@ xen_p en enb vdd vdd sg13_lv_pmos w={1.2u+0.16u*units} l=0.13u
 xecb_n ecb ec vss vss sg13_lv_nmos w={0.6u+0.16u*units} l=0.13u
 xecb_p ecb ec vdd vdd sg13_lv_pmos w={1.2u+0.32u*units} l=0.13u
 
-* vref+ gates: the pmos carries 0.9 V, about 3.8 kohm um at ss -40 C
-xpp_p bp epb vrefp vdd sg13_lv_pmos w={0.25u*units} l=0.13u
+* vref+ gates: the pmos carries 0.9 V. Its width is twice the vref- nmos because the two paths must
+* settle alike: when the top plates are released, the channel charge pulls every bottom plate, and a
+* plate on the slower reference keeps a different share of it, so the release step followed the preset
+* polarity (calibrate). pmos and nmos give 4.0 and 3.4 kohm um at ss -40 C, 3.4 and 1.4 at tt, 2.8 and
+* 1.0 at ff 85 C, so at twice the width the vref+ path is 0.6, 1.2 and 1.4 times the vref- one.
+xpp_p bp epb vrefp vdd sg13_lv_pmos w={0.5u*units} l=0.13u
 xpp_n bp ep vrefp vss sg13_lv_nmos w={0.15u*units} l=0.13u
-xnp_p bn enb vrefp vdd sg13_lv_pmos w={0.25u*units} l=0.13u
+xnp_p bn enb vrefp vdd sg13_lv_pmos w={0.5u*units} l=0.13u
 xnp_n bn en vrefp vss sg13_lv_nmos w={0.15u*units} l=0.13u
 
-* vref- gates: the nmos carries 0.3 V, about 3.4 kohm um at ss -40 C
+* vref- gates: the nmos carries 0.3 V
 xpn_n bp en vrefn vss sg13_lv_nmos w={0.25u*units} l=0.13u
 xpn_p bp enb vrefn vdd sg13_lv_pmos w={0.15u*units} l=0.13u
 xnn_n bn ep vrefn vss sg13_lv_nmos w={0.25u*units} l=0.13u
@@ -49,9 +54,10 @@ xnn_p bn epb vrefn vdd sg13_lv_pmos w={0.15u*units} l=0.13u
 * vcm gates: 0.6 V leaves both halves near threshold at ss 1.08 V
 * longer channels sit in the reverse short-channel dip and have a lower threshold
 * (l = 0.35 um nmos 69 kohm um, l = 0.25 um pmos 40 kohm um at ss -40 C, against 3.5 Mohm um at l = 0.13 um)
+* the pmos at 0.6 um a unit returns 16 units to vcm within 3.5 ns at slow with the wide vref+ junctions
 xpc_n bp ec vcm vss sg13_lv_nmos w={0.5u*units} l=0.35u
-xpc_p bp ecb vcm vdd sg13_lv_pmos w={0.5u*units} l=0.25u
+xpc_p bp ecb vcm vdd sg13_lv_pmos w={0.6u*units} l=0.25u
 xnc_n bn ec vcm vss sg13_lv_nmos w={0.5u*units} l=0.35u
-xnc_p bn ecb vcm vdd sg13_lv_pmos w={0.5u*units} l=0.25u
+xnc_p bn ecb vcm vdd sg13_lv_pmos w={0.6u*units} l=0.25u
 
 .ends driver
