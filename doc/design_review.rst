@@ -32,8 +32,9 @@ the row says schematic.
        the top-plate switch gate: 6, 10 and 7 cycles at tt, slow and fast
        (block runs of 2026-12-21). ``convert`` prints ``preset_top_p_lsb``
        and ``preset_top_n_lsb``, the top plates against VCM at the end of
-       the first preset: -0.0009 and -0.0005 LSB at slow (convert at slow,
-       2026-12-21), after the top gate was mended (W1).
+       the first preset: 0.0027 and 0.0041 LSB at slow (clean-clone CI run
+       of commit 18db68a on 2026-12-21), after the top gate was mended
+       (W1).
    * - R2
      - ``top_rst`` falling on the same edge as the calibration flip lets a
        0.1 ns race move D_mis(M5) by about 2.6 codes.
@@ -164,7 +165,7 @@ the row says schematic.
        drives that gate about 0.8 vdd below the boosted level at once.
      - Project row ``top_gate_rise`` (90% of the drive within 1.5 ns of
        ``top_rst`` or ``track``): 0.651, 1.069 and 0.509 ns at tt, slow and
-       fast (block runs of 2026-12-21). ``convert`` at slow: 0.684 LSB (clean-clone CI run of commit ae223da on
+       fast (block runs of 2026-12-21). ``convert`` at slow: 0.684 LSB (clean-clone CI run of commit 18db68a on
        2026-12-21).
        ``calibrate`` at slow: 0.308 and 0.346 codes in its two samples
        (block run of 2026-12-21 with the drivers as committed).
@@ -218,12 +219,17 @@ the row says schematic.
      - A smaller comparator input pair whose input capacitance is cancelled
        by cross capacitors to the preamplifier outputs, 11 to 16 fF a pin.
        ``sampled`` prints ``top_node_ff`` and ``noise_cap_ff``.
-     - One L1 code is 0.50 to 0.51 mV at the top plates, against 0.41 to
-       0.46 mV before, so the plates keep 0.85 to 0.88 of the signal on the
-       extracted array (0.92 to 0.94 on the schematic array). ``sampled``
-       gives ``noise_cap_ff`` of 293, 312 and 274 fF at tt, slow and fast.
-       The extracted array's own strays keep the fast corner just under
-       the 0.87 target.
+     - One L1 code is 0.50 to 0.53 mV at the top plates, against 0.41 to
+       0.46 mV before, so the plates keep 0.906, 0.874 and 0.848 of the
+       signal at tt, slow and fast on the extracted array (comp_offset,
+       nominal devices, block runs of 2026-12-21; 0.92 to 0.94 on the
+       schematic array in an earlier run). ``sampled`` gives
+       ``noise_cap_ff`` of 288.8, 305.9 and 261.4 fF at tt, slow and fast
+       (clean-clone CI run of commit 18db68a). The fast corner stays under
+       the 0.87 target, because the neutralization cancels less of the
+       input pair there (16.8 fF a pin) and the extracted array holds
+       19.7 fF from each top plate to ground; it is listed in
+       signoff/pending.
    * - D3
      - One CI run took 343 CPU minutes, and the extracted array, the new
        rows and the faults add to it.
@@ -236,7 +242,9 @@ the row says schematic.
        178 CPU seconds at slow. Calibration residues at tt moved by at most
        0.005 codes (block runs of 2026-12-21). The clean-clone CI run of
        commit ae223da took 34.7 minutes and 250 CPU minutes on 8 cores,
-       with the extracted array, the new rows and two faults.
+       with the extracted array, the new rows and two faults, and that of
+       commit 18db68a, with the offset row at every corner, 31.2 minutes and
+       239 CPU minutes.
    * - D4
      - Expected codes from each MIM instance's value miss extracted
        coupling, and 0.33 fF from ``top_p`` to ``bp_p5`` moves D_mis(M5)
@@ -314,9 +322,10 @@ for these runs and not committed.
 Every run was made on 2026-12-21 with the array extracted. The msb_settle
 runs are of the drivers as committed with the balanced VREF+ PMOS; before
 that change they gave 2.077, 2.452, 1.106 and 1.047 ns for ``settle_ns``.
-The convert run at ss, 1.08 V, 85 C is of the design as committed here
-and gave 0.684 LSB, the same as before the change. The comp_delay runs are
-of the design as committed in ae223da. The top_gate and track runs were made while the comparator was
-still being resized, with the sampler as committed. Nothing stopped working
+The convert run at ss, 1.08 V, 85 C is of the design as committed in
+18db68a and gave 0.684 LSB, the same as before the change. The comp_delay
+runs are of the design as committed in ae223da, whose comparator is
+unchanged since. The top_gate and track runs were made while the
+comparator was still being resized, with the sampler as committed. Nothing stopped working
 or missed a row at these corners, so no case was added as a row. The
 stress figure at ff, 1.32 V with wcs capacitors is in R10.

@@ -21,48 +21,50 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
 
 ## Results
 
-Every figure below was measured by `make test` in the clean-clone CI run of commit ae223da on 2026-12-21, whose verdicts were SIGNOFF PASS for `signoff/cdac.toml` and SIGNOFF OPEN for `signoff/eskar.toml`. In every bench the capacitor array is its extracted layout (capacitance only) and the sampler, drivers and comparator are schematics with the kit's junction estimates. The calibration row has two mismatch samples a corner and the comparator offset row twenty, at tt only in that run. The calibration misses at tt and fast are open and listed in `signoff/pending`. The model, the controller's bench and flow, and the array and controller faults are not built yet.
+Every figure below was measured by `make test` in the clean-clone CI run of commit 18db68a on 2026-12-21, whose verdicts were SIGNOFF PASS for `signoff/cdac.toml` and SIGNOFF OPEN for `signoff/eskar.toml`. In every bench the capacitor array is its extracted layout (capacitance only) and the sampler, drivers and comparator are schematics with the kit's junction estimates, so each figure of the table is marked "extracted array". The calibration row has two mismatch samples a corner and the comparator offset row twenty. Every row of the specification that the transistor benches judge is met at every corner. The model, the controller's bench and flow, and the array and controller faults are not built yet, and `signoff/pending` lists them.
 
-| Row | Limit | tt | slow | fast | Unit |
-|---|---|---|---|---|---|
-| code error after offset and gain fit, tt | at most 1.5 | 0.748 | - | - | LSB |
-| code error after offset and gain fit | at most 1.5 | 0.748 | 0.684 | 0.773 | LSB |
-| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.631, 1.093 | 0.254, 0.395 | 0.556, 1.020 | code |
-| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.553 | 2.504 | 1.235 | ns |
-| MSB transition settled to 0.5 LSB | at most 4.0 | 1.060 | 3.304 | 2.459 | ns |
-| comparator decision at 1 mV, from the strobe | at most 2.0 | 0.405 | 0.700 | 0.308 | ns |
-| comparator noise, estimate from .noise | at most 0.35 | 0.136 | 0.130 | 0.144 | mV |
-| analog blocks and reference loads, tt | at most 0.4 | 0.236 | - | - | mW |
-| sampled capacitance, smaller side | at least 250 | 352.4 | 381.9 | 319.7 | fF |
-| cycles until the boosted drive and the top gate settle | at most 16 | 6 | 10 | 6 | cycles |
-| comparator offset, 3 sigma of 20 samples (project row) | within 20 | 13.3 | - | - | code |
-| top-plate gate at 90% after its enable (project row) | at most 1.5 | 0.649 | 1.068 | 0.510 | ns |
-| largest voltage across a sampler device (project row) | at most 1.5 | 1.369 | 1.422 | 1.452 | V |
-| MSB transition, `cdac.toml` | at most 4.0 | 1.060 | 3.304 | 2.459 | ns |
-| mid rule, \|C(mid to ground) - 31 C(mid to top)\| (project row) | at most 1 | 0.057 | 0.057 | 0.057 | fF |
+| Row | Limit | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| code error after offset and gain fit, tt | at most 1.5 | 0.428 | - | - | LSB | extracted array |
+| code error after offset and gain fit | at most 1.5 | 0.428 | 0.684 | 0.428 | LSB | extracted array |
+| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.258, 0.372 | 0.308, 0.346 | 0.556, 0.520 | code | extracted array |
+| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.557 | 2.509 | 1.240 | ns | extracted array |
+| MSB transition settled to 0.5 LSB | at most 4.0 | 1.032 | 3.057 | 2.524 | ns | extracted array |
+| comparator decision at 1 mV, from the strobe | at most 2.0 | 0.405 | 0.700 | 0.308 | ns | extracted array |
+| comparator noise, estimate from .noise | at most 0.35 | 0.136 | 0.130 | 0.144 | mV | extracted array |
+| analog blocks and reference loads, tt | at most 0.4 | 0.237 | - | - | mW | extracted array |
+| sampled capacitance, smaller side | at least 250 | 352.4 | 381.4 | 319.8 | fF | extracted array |
+| cycles until the boosted drive and the top gate settle | at most 16 | 6 | 10 | 7 | cycles | extracted array |
+| comparator offset, 3 sigma of 20 samples (project row) | within 20 | -13.3..12.7 | -15.0..14.1 | -13.6..13.2 | code | extracted array |
+| top-plate gate at 90% after its enable (project row) | at most 1.5 | 0.645 | 1.068 | 0.509 | ns | extracted array |
+| largest voltage across a sampler device (project row) | at most 1.5 | 1.369 | 1.423 | 1.452 | V | extracted array |
+| MSB transition, `cdac.toml` | at most 4.0 | 1.032 | 3.058 | 2.525 | ns | extracted array alone |
+| mid rule, \|C(mid to ground) - 31 C(mid to top)\| (project row) | at most 1 | 0.057 | 0.057 | 0.057 | fF | extracted array alone |
 
-The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9) and adds 437 fF of extracted wiring capacitance. Both planted faults in the configurations were caught: `short_preamp_load` raises the comparator noise at tt, and `bridge_tab_under_mid_stub` moves the mid rule. The offset row now runs at every corner. The clean-clone CI run of the next commit, c4311e1, gave 3-sigma bounds of -13.3 to 12.7, -15.0 to 14.1 and -13.6 to 13.3 codes at tt, slow and fast, and the same figures as above for every other row. It took 37.5 minutes of wall time and 283 CPU minutes. The crossings of the specification's ranges are in the design review.
+The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9) and adds 437 fF of extracted wiring capacitance. Both planted faults in the configurations were caught: `short_preamp_load` raises the comparator noise at tt, and `bridge_tab_under_mid_stub` moves the mid rule. The crossings of the specification's ranges are in the design review.
+
+The top plates keep 0.906, 0.874 and 0.848 of the signal at tt, slow and fast (comp_offset's attenuation, nominal devices, block runs of 2026-12-21), so the fast corner is short of the 0.87 target; `signoff/pending` lists it.
 
 ![CDAC layout](doc/cdac_layout.png)
 
 ### Run time
 
-The CI run took 34.7 minutes of wall time and 250 CPU minutes on 8 cores. The two configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
+The CI run took 31.2 minutes of wall time and 239 CPU minutes on 8 cores. The two configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 29.8 | 29.6 | 28.9 |
-| calibrate, each sample | 15.9 | 16.8 | 15.6 |
-| sampled | 4.4 | 3.9 | 4.5 |
-| startup | 4.9 | 4.7 | 5.1 |
-| stress | 4.4 | 4.2 | 4.7 |
-| top_gate | 4.2 | 4.1 | 4.4 |
-| track | 2.9 | 2.8 | 3.0 |
-| msb_settle | 2.8 | 2.5 | 2.7 |
-| comp_offset, each sample | 0.3 | - | - |
+| convert | 27.6 | 27.9 | 26.2 |
+| calibrate, each sample | 15.1, 14.4 | 15.0, 15.3 | 13.9, 13.4 |
+| sampled | 4.5 | 4.3 | 4.5 |
+| startup | 5.2 | 4.2 | 4.3 |
+| stress | 2.4 | 2.4 | 2.6 |
+| top_gate | 2.4 | 2.4 | 2.5 |
+| track | 2.3 | 2.6 | 3.1 |
+| msb_settle | 2.4 | 2.6 | 2.6 |
+| comp_offset, each sample | 0.2 to 0.3 | 0.2 | 0.1 to 0.2 |
 | comp_delay, comp_noise | 0.1 | 0.1 | 0.1 |
 
-All times are in minutes. One decode for both plates of a bit and the KLU solver took convert at tt from 2513 to 1762 CPU seconds with the same codes (`signoff sim` runs of 2026-12-21).
+All times are in minutes, taken from the run folders' log times. One decode for both plates of a bit and the KLU solver took convert at tt from 2513 to 1762 CPU seconds with the same codes (`signoff sim` runs of 2026-12-21). The whole CI run is within the 120-minute limit but not within the 30-minute aim, and convert takes 26 to 28 minutes a corner against the aim of 15.
 
 ## Use
 
