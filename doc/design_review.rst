@@ -44,7 +44,8 @@ the row says schematic.
        ``top_rst`` delayed 0.5 ns in the deck, nominal devices. It gave codes
        of -1.5, -1.5, -0.5 and +0.5 against -2.5, -1.5, -0.5 and -0.5
        undelayed, so M5 and M2 moved by one step of the quantizer, and
-       code errors of 0.412 and 0.617 against the capacitances (runs of
+       code errors of 0.412 delayed and 0.617 undelayed against the
+       capacitances (runs of
        2026-12-21 with the drivers as committed; 0.28 in a run of
        2026-12-20 on the schematic array).
    * - R3
@@ -227,8 +228,9 @@ the row says schematic.
        ``noise_cap_ff`` of 288.8, 305.9 and 261.4 fF at tt, slow and fast
        (clean-clone CI run of commit 18db68a). The fast corner stays under
        the 0.87 target, because the neutralization cancels less of the
-       input pair there (16.8 fF a pin) and the extracted array holds
-       19.7 fF from each top plate to ground; it is listed in
+       input pair there (16.8 fF a pin in ``.ac`` runs of the comparator,
+       2026-12-21) and the extracted array holds 19.7 fF from each top
+       plate to ground (its extracted netlist); it is listed in
        signoff/pending.
    * - D3
      - One CI run took 343 CPU minutes, and the extracted array, the new

@@ -273,7 +273,8 @@ Release step that follows the preset polarity
    10.1 mV low and those on VREF- 4.1 mV low at tt: the VREF+ PMOS had
    2.4 times the resistance of the VREF- NMOS of the same width (3.4
    against 1.4 kohm um at tt, 2.8 against 1.0 at ff 85 C, 4.0 against 3.4
-   at ss -40 C, which is why slow agreed). While the switch still conducts,
+   at ss -40 C, which is why slow agreed; ngspice operating points of one
+   1 um device of each at 10 mV across it, 2026-12-21). While the switch still conducts,
    the side whose plates recover more slowly keeps less of the channel
    charge, and which side that is follows the preset. A narrower top switch
    (3 um) made the step larger (0.39 mV at tt). The VREF+ PMOS at twice
@@ -367,6 +368,14 @@ Whole-circuit transient three times slower than needed
 
 Benches
 -------
+
+Review copy without its layout
+   ``make review-r5`` copies the tracked files, applies the narrow-switch
+   patch and runs ``track``. Once the configuration simulated the drawn
+   array, the copy had no ``build/layout/cdac.gds`` (no GDS is committed),
+   so the row failed for want of the file rather than for the switch
+   (run of 2026-12-21). The target now builds the copy's layout first, and
+   the row fails with the sample 123 LSB from its steady state.
 
 Track bench passed a broken top-plate switch
    The first track bench took its final value at the end of tracking. With
