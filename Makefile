@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl rtl-test convert layout layout-png test review review-r2 review-r4 review-r5 clean
+.PHONY: all deps rtl rtl-test convert layout layout-png plots model-sweep test review review-r2 review-r4 review-r5 clean
 
 all: deps rtl layout convert
 
@@ -21,14 +21,11 @@ build/rtl/eskar_ctrl.vvp: rtl/eskar_ctrl.sv tb/eskar_ctrl_cosim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s eskar_ctrl_cosim -o $@ tb/eskar_ctrl_cosim.sv rtl/eskar_ctrl.sv
 
-build/rtl/eskar_ctrl_tb.vvp: rtl/eskar_ctrl.sv tb/eskar_ctrl_tb.sv
-	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -s eskar_ctrl_tb -o $@ tb/eskar_ctrl_tb.sv rtl/eskar_ctrl.sv
-
 rtl: build/rtl/eskar_ctrl.vvp
 
-rtl-test: build/rtl/eskar_ctrl_tb.vvp
-	vvp -n $<
+# the controller's testbench and reset test around the core model
+rtl-test: deps
+	$(PYTHON) benches/controller_bench.py
 
 # capacitor array layout, and its picture in doc/
 layout: build/layout/cdac.gds
@@ -41,11 +38,29 @@ layout-png: doc/cdac_layout.png
 doc/cdac_layout.png: build/layout/cdac.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
 
+# datasheet plots from a nominal model run at tt
+plots: deps layout
+	signoff sim signoff/eskar.toml model --corner tt --samples 0 --out build/plots
+	$(PYTHON) -m eskar.plots build/plots/spec/model/tt doc "model, tt, nominal devices"
+
+# the model over 64 fixed seeds at each corner, summarised in doc/model_sweep.csv
+SWEEP_CORNERS := tt slow fast
+
+model-sweep: deps layout
+	status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+	  ESKAR_MODEL_SWEEP=64 signoff sim signoff/eskar.toml model --corner $$corner --samples 0 \
+	    --out build/sweep/$$corner > build/sweep-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
+	$(PYTHON) -m eskar.sweep build/sweep doc/model_sweep.csv $(SWEEP_CORNERS)
+
 # main job: calibrate and convert on transistors
 convert: deps rtl
 	signoff sim signoff/eskar.toml convert --corner $(CORNER)
 
-test: deps rtl rtl-test layout
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
 	@# the configurations run at once, and each one's exit status is checked

@@ -36,6 +36,9 @@ save v(vip_src) v(vin_src) v(eoc) v(code0) v(code1) v(code2) v(code3) v(code4) v
 * the operating point of the clocked core with its controller does not converge, so it powers up from zero
 tran 0.5n 1.7167u uic
 
+* every capacitor's value, for the model that this bench's post runs on the same inputs
+show c : capacitance
+
 * codes, read half a period after each eoc, and the input at the sources two periods before it
 let k = 1
 while k <= 8

@@ -128,8 +128,7 @@ the row says schematic.
      - Capacitance from ``mid`` to anything but its own capacitors shrinks
        every LSB weight (5 fF costs about 0.9 dB).
      - medium
-     - Replaced by C3, which balances the strays to ground against the
-       stray to ``top``.
+     - Replaced by C3, which holds everything on ``mid`` to 32 bridges.
      - Project row ``mid_coupling`` on the extracted array (C3).
    * - C1
      - Input-dependent tracking delay of the sampling switch distorts a
@@ -149,14 +148,18 @@ the row says schematic.
      - A stray from ``mid`` to ``top`` enlarges the LSB weights 31 times more
        than a stray to ground shrinks them.
      - high
-     - The extracted difference between the ``mid`` to ground capacitance
-       and 31 times the ``mid`` to ``top`` capacitance is held below 1 fF per
-       side, by separating or shielding the two nets.
+     - Everything on ``mid`` must equal 32 bridges, scaled by the mean LSB
+       and MSB unit with their own extracted strays, within 1 fF per side.
+       The bridge is 2.65 um, about 0.4 fF above a unit, which makes up for
+       the 12.6 fF from ``mid`` to ground in the layout.
      - Project row ``mid_coupling`` of signoff/cdac.toml on the extracted
-       array: 0.057 fF per side (C(mid to ground) 12.65 fF against 31 times
-       0.41 fF to ``top``), with a tab of the bridge's bottom plate under the
-       ``mid`` stub as the trim. The planted layout fault
-       ``bridge_tab_under_mid_stub`` gives 4.5 fF.
+       array: 0.086 fF per side, an MSB unit of 16.00 LSB (``signoff run
+       signoff/cdac.toml`` of 2026-12-21). The first rule, which compared
+       the strays to ground with 31 times the bare stray to ``top``, passed
+       at 0.057 fF with a unit bridge while an MSB unit weighed 16.55 LSB,
+       because every unit carries about 0.4 fF of its own strays. The model
+       found it (design failure notes, CDAC layout). The planted layout
+       fault ``bridge_tab_under_mid_stub`` moves the rule to 4.56 fF.
    * - W1
      - At ss, 1.08 V, -40 C the top-plate switch gate rose over about
        15 ns, so a one-cycle ``top_rst`` left the calibration presets about

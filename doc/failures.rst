@@ -328,6 +328,21 @@ Mid rule missed with a bare bridge
    bridge's bottom plate under the mid stub adds 0.05 fF to top and leaves
    0.057 fF (``signoff run signoff/cdac.toml``, 2026-12-21).
 
+LSB segment 3.4% light under the first mid rule
+   The first mid rule compared C(mid to ground) with 31 times the plain
+   stray from mid to top, as if every unit were a bare MIM. In the
+   extraction each unit also carries about 0.4 fF of its own strays to its
+   bottom plate, the same on both segments, so the rule passed at 0.057 fF
+   while mid's 12.6 fF to ground stayed uncompensated. An MSB unit weighed
+   16.55 LSB of the LSB segment instead of 16, which the calibration of
+   the four MSB capacitors cannot see. The model found it: 56.6, 56.6,
+   56.6 and 58.1 dB at tt and slow, 55.7 dB in one sample at fast, and
+   DNL of 1.1 to 1.6 LSB (model bench, ``signoff sim`` on 2026-12-21).
+   The rule now counts each unit with its strays, |C(mid) - 32 C_B L/M|,
+   which read 12.4 fF. The bridge is 2.65 um instead of 2.6 um, which
+   gives 0.086 fF and an MSB unit of 16.00 LSB (``signoff run
+   signoff/cdac.toml``, 2026-12-21).
+
 Risers too close at the shared ring column
    The P and N bl5 tracks ended 0.14 um apart, five M4.b errors. Moving the
    risers 0.11 um out cleared them (``signoff run signoff/cdac.toml``,
@@ -365,6 +380,38 @@ Operating point of the whole circuit
 Whole-circuit transient three times slower than needed
    XSPICE devices make ngspice cut ``trtol`` from 7 to 1. The benches set
    ``xtrtol`` to 7, which nearly halved the time points of a 200 ns run.
+
+Model
+-----
+
+First conversion of every record at code 0
+   The model reads its inputs as a waveform and samples each side at the
+   instant less the tracking delay, from the slope of the last two
+   updates. A testbench that holds a DC input sends no updates, so the
+   slope came from the step at power-up and was applied 900 ns later. The
+   first code of the convert inputs read 0 against 42 on transistors. An
+   input that has not moved for 10 ns is now taken as having no slope.
+
+Model record drifted against its own clock
+   The clock toggled every 4166 ps (8333 ps divided in integers) while the
+   sine was computed for 8333 ps periods, so the phase slipped 12 ps a
+   frame and the SNDR read 6.7 dB. The half period is now a whole number
+   of picoseconds and both use it.
+
+Block runs with different mismatch draws
+   The array's capacitances came from an operating point of the array
+   alone, and its steps from a run of the whole core. A sample's kit draw
+   follows the devices of each deck, so the two runs drew different
+   capacitors, and the mid capacitance fitted to the steps ranged from
+   -5.9 to -0.3 fF between samples. The capacitances are now read in the
+   run that measures the steps.
+
+Top-node capacitance from large steps
+   The extra top-node capacitance was first fitted to the M5 and L5 steps
+   taken one after the other. After M5 the comparator's preamplifier is
+   far from balance and its input capacitance differs, and the fit gave
+   28 fF on mid. The steps of L5 and M1 are now taken first, near
+   balance, where the decisions are made.
 
 Benches
 -------

@@ -12,6 +12,9 @@ PITCH = 4.5
 PLATE = 1.9      # half of a unit's Metal5 bottom plate
 TOP = 1.26       # half of a unit's TopMetal1 top plate
 MIM = 1.3
+# the bridge is 2.65 um, about 0.4 fF above a unit: with the units' own strays alike on both
+# segments, that makes up for the 12.6 fF from mid to ground and gives an lsb unit 1/32 of an msb unit
+BRIDGE_SIZE = 2.65
 STRAP = 0.85     # half of a TopMetal1 strap
 TRACK = 0.1      # half of a Metal3 or Metal4 track
 CUT = 0.095      # half of a Via3 or Via4
@@ -58,10 +61,11 @@ PLATE_ONLY = {(0, 1), (0, 2), (0, 3), (0, 4), (9, 6), (9, 7), (9, 8), (9, 9)}
 
 
 class Side:
-    def __init__(self, top, layout, unit, suffix, mirrored):
+    def __init__(self, top, layout, unit, bridge, suffix, mirrored):
         self.top = top
         self.layout = layout
         self.unit = unit
+        self.bridge = bridge
         self.suffix = suffix
         self.mirrored = mirrored
 
@@ -80,9 +84,9 @@ class Side:
         text = pya.DText(net, pya.DTrans(pya.DVector(self.x(x), y)))
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(text)
 
-    def unit_at(self, row, column):
-        origin = pya.DVector(self.x(column * PITCH) - MIM, row * PITCH - MIM)
-        self.top.insert(pya.DCellInstArray(self.unit.cell_index(), pya.DTrans(origin)))
+    def unit_at(self, row, column, cell=None, half=MIM):
+        origin = pya.DVector(self.x(column * PITCH) - half, row * PITCH - half)
+        self.top.insert(pya.DCellInstArray((cell or self.unit).cell_index(), pya.DTrans(origin)))
 
 
 def draw_side(side):
@@ -97,7 +101,7 @@ def draw_side(side):
                 bits[(row, column)] = ("bl", int(bit))
     for row, column in bits:
         side.unit_at(row, column)
-    side.unit_at(*BRIDGE)
+    side.unit_at(*BRIDGE, cell=side.bridge, half=BRIDGE_SIZE / 2)
 
     # dummies: the ring, the separator and the lsb's spare slot
     ring = {(row, column) for row in range(ROWS) for column in range(SHARED + 1)
@@ -198,8 +202,9 @@ def build(path):
     layout.dbu = 0.001
     top = layout.create_cell("cdac")
     unit = layout.create_cell("cmim", "SG13_dev", {"w": 2.6e-6, "l": 2.6e-6})
-    draw_side(Side(top, layout, unit, "_p", mirrored=False))
-    draw_side(Side(top, layout, unit, "_n", mirrored=True))
+    bridge = layout.create_cell("cmim", "SG13_dev", {"w": BRIDGE_SIZE * 1e-6, "l": BRIDGE_SIZE * 1e-6})
+    draw_side(Side(top, layout, unit, bridge, "_p", mirrored=False))
+    draw_side(Side(top, layout, unit, bridge, "_n", mirrored=True))
     vss = pya.DText("vss", pya.DTrans(pya.DVector(SHARED * PITCH, (ROWS - 1) * PITCH)))
     top.shapes(layout.layer(*TEXT["metal5"])).insert(vss)
     layout.write(path)

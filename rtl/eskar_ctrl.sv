@@ -245,6 +245,17 @@ module eskar_ctrl (
                       : code_base >= 12'sd1023 ? 10'd1023
                       : code_base[9:0] + 10'd1;
 
+  // the selects are kept as their own modules, because synthesis would otherwise
+  // fold each pair of sums into one adder with cmp on its carry input
+  logic signed [11:0] acc_decided;
+  logic signed [12:0] correction_decided;
+
+  eskar_ctrl_select #(.WIDTH(12)) acc_select (
+    .select(cmp ^ acc_negate), .one(acc_up), .zero(acc_down), .out(acc_decided));
+  eskar_ctrl_select #(.WIDTH(13)) correction_select (
+    .select(cmp), .one(correction - d_cal[msb_index]), .zero(correction + d_cal[msb_index]),
+    .out(correction_decided));
+
   // cmp arrives late in the cycle, so it only selects between values that are ready
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -292,7 +303,7 @@ module eskar_ctrl (
 
       // calibration
       if (quantizing)
-        acc <= (cmp ^ acc_negate) ? acc_up : acc_down;
+        acc <= acc_decided;
 
       store_os  <= group_end && mode == OFFSET;
       store_mis <= group_end && mode == RESIDUE;
@@ -327,7 +338,7 @@ module eskar_ctrl (
         if (step >= 4'd1 && step <= 4'd10)
           raw[10 - step] <= !cmp;
         if (step >= 4'd1 && step <= 4'd4)
-          correction <= cmp ? correction - d_cal[msb_index] : correction + d_cal[msb_index];
+          correction <= correction_decided;
         if (step == 4'd9)
           correction_lsb <= 8'((correction + 13'sd16) >>> 5);
         // b0 and the code share the edge that starts the reset cycle, 10 cycles after track falls
@@ -339,4 +350,14 @@ module eskar_ctrl (
     end
   end
 
+endmodule
+
+(* keep_hierarchy *)
+module eskar_ctrl_select #(parameter int WIDTH = 12) (
+  input  logic             select,
+  input  logic [WIDTH-1:0] one,
+  input  logic [WIDTH-1:0] zero,
+  output logic [WIDTH-1:0] out
+);
+  assign out = select ? one : zero;
 endmodule

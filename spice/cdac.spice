@@ -41,7 +41,8 @@ xcp_m5_14 top_p bp_p5 cap_cmim w=2.6u l=2.6u
 xcp_m5_15 top_p bp_p5 cap_cmim w=2.6u l=2.6u
 
 * P side bridge, top plate on mid to keep the bottom-plate stray off mid
-xcp_b mid_p top_p cap_cmim w=2.6u l=2.6u
+* 2.65 um, about 0.4 fF above a unit, makes up for the 12.6 fF from mid to ground in the layout
+xcp_b mid_p top_p cap_cmim w=2.65u l=2.65u
 
 * P side lsb segment
 xcp_l1_0 mid_p bl_p1 cap_cmim w=2.6u l=2.6u
@@ -111,7 +112,8 @@ xcn_m5_14 top_n bp_n5 cap_cmim w=2.6u l=2.6u
 xcn_m5_15 top_n bp_n5 cap_cmim w=2.6u l=2.6u
 
 * N side bridge, top plate on mid to keep the bottom-plate stray off mid
-xcn_b mid_n top_n cap_cmim w=2.6u l=2.6u
+* 2.65 um, about 0.4 fF above a unit, makes up for the 12.6 fF from mid to ground in the layout
+xcn_b mid_n top_n cap_cmim w=2.65u l=2.65u
 
 * N side lsb segment
 xcn_l1_0 mid_n bl_n1 cap_cmim w=2.6u l=2.6u

@@ -2,7 +2,7 @@
 
 module eskar_ctrl_tb;
 
-  localparam real PERIOD = 8333.0;
+  localparam int HALF_PERIOD = 4167;
   localparam real VREFP = 0.9;
   localparam real VREFN = 0.3;
   localparam real VCM = 0.6;
@@ -10,7 +10,7 @@ module eskar_ctrl_tb;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        cmp = 1'b0;
+  logic        cmp;
   logic [1:0]  cal_repeats = 2'd0;
   logic        track, top_rst, eoc, cal_done, cal_error;
   logic [10:0] up, dn;
@@ -18,7 +18,7 @@ module eskar_ctrl_tb;
 
   eskar_ctrl dut (.*);
 
-  always #(PERIOD / 2.0) clk = !clk;
+  always #(HALF_PERIOD) clk = !clk;
 
   int passed = 0;
   int failed = 0;
@@ -33,74 +33,21 @@ module eskar_ctrl_tb;
     end
   endtask
 
-  // capacitor array of each side, in units
-  // positions 0 to 4 are L1 to L5 on mid, 5 to 10 are M0 to M5 on top
-  real cap_p [11];
-  real cap_n [11];
-  real nominal [11] = '{1.0, 2.0, 4.0, 8.0, 16.0, 1.0, 1.0, 2.0, 4.0, 8.0, 16.0};
-  real error_p [11] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.05, -0.08, -0.12, 0.25};
-  real error_n [11] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -0.04, -0.05, -0.06, 0.15};
-  real bridge = 1.0;
-  real top_parasitic = 1.5;
-  real mid_parasitic = 0.0;
+  // the core model around the controller, its parameters from +model=FILE
+  real vip = VCM;
+  real vin = VCM;
+  real vrefp = VREFP;
+  real vrefn = VREFN;
+  real vcm = VCM;
+  logic cmpb;
 
-  real v_offset = 2.5e-3;
-  real noise = 0.0;
-  real half_lsb_volts = 0.57e-3;
-  int  seed = 7;
+  eskar_core_model core (.*);
+
   real v_input = 0.0;
 
-  // charge state of each side's top and mid nodes
-  real q_top_p, q_mid_p, q_top_n, q_mid_n;
-  real top_p, top_n;
-
-  function automatic real plate(input logic up_bit, input logic dn_bit);
-    return up_bit ? VREFP : dn_bit ? VREFN : VCM;
-  endfunction
-
-  // solve one side for its top voltage, or take its charge when the top switches are closed
-  task automatic side(input logic mirror, input real v_in,
-                      inout real q_top, inout real q_mid, output real v_top);
-    real bottom [11];
-    real cap [11];
-    real sum_m, sum_l, b_top, b_mid, a11, a22, det;
-    for (int k = 0; k < 11; k++) begin
-      cap[k] = mirror ? cap_n[k] : cap_p[k];
-      bottom[k] = mirror ? plate(dn[k], up[k]) : plate(up[k], dn[k]);
-      if (track && k >= 5)
-        bottom[k] = v_in;
-    end
-    sum_m = 0.0;
-    sum_l = 0.0;
-    b_top = 0.0;
-    b_mid = 0.0;
-    for (int k = 0; k < 5; k++) begin
-      sum_l += cap[k];
-      b_mid += cap[k] * bottom[k];
-    end
-    for (int k = 5; k < 11; k++) begin
-      sum_m += cap[k];
-      b_top += cap[k] * bottom[k];
-    end
-    if (track || top_rst) begin
-      q_top = sum_m * VCM - b_top + top_parasitic * VCM;
-      q_mid = sum_l * VCM - b_mid + mid_parasitic * VCM;
-      v_top = VCM;
-    end else begin
-      a11 = sum_m + bridge + top_parasitic;
-      a22 = sum_l + bridge + mid_parasitic;
-      det = a11 * a22 - bridge * bridge;
-      v_top = ((q_top + b_top) * a22 + bridge * (q_mid + b_mid)) / det;
-    end
-  endtask
-
-  // comparator, evaluated after the falling edge
-  always @(negedge clk) begin
-    #1000;
-    side(1'b0, VCM + v_input / 2.0, q_top_p, q_mid_p, top_p);
-    side(1'b1, VCM - v_input / 2.0, q_top_n, q_mid_n, top_n);
-    cmp <= (top_p - top_n + v_offset
-            + noise * half_lsb_volts * $itor($dist_uniform(seed, -1000, 1000)) / 1000.0) > 0.0;
+  always @(v_input) begin
+    vip = VCM + v_input / 2.0;
+    vin = VCM - v_input / 2.0;
   end
 
   // protocol, every cycle
@@ -132,33 +79,32 @@ module eskar_ctrl_tb;
     end
   end
 
-  // expected calibration codes from the weights, in half LSB
+  // expected calibration codes from the model's own capacitances, in half LSB
+  // a bit's step is its p plate to vref+ and its n plate to vref-, at the top plates
+  real code_volts;
   real expected_os;
   real expected_mis [4];
   real expected_cal [4];
   real tolerance_cal [4];
 
+  function automatic real bit_step(input int k);
+    return (VREFP - VCM) * (core.plate_weight[k] - core.plate_weight[11 + k]);
+  endfunction
+
   task automatic expect_calibration;
-    real above, tolerance_above, residue_p, residue_n, lower_p, lower_n, c_top;
-    c_top = 0.0;
-    for (int k = 5; k < 11; k++)
-      c_top += cap_p[k];
-    c_top += top_parasitic + bridge * (31.0 + mid_parasitic) / (31.0 + bridge + mid_parasitic);
-    half_lsb_volts = 2.0 * (VREFP - VCM) / 32.0 / c_top;
-    expected_os = v_offset / half_lsb_volts;
+    real above, tolerance_above, lower;
+    code_volts = 0.0;
+    for (int k = 0; k < 5; k++)
+      code_volts += bit_step(k) / 31.0;
+    expected_os = -core.offset_v / code_volts;
 
     above = 0.0;
     tolerance_above = 0.0;
     for (int i = 0; i < 4; i++) begin
-      lower_p = 0.0;
-      lower_n = 0.0;
-      for (int k = 5; k < 10 - i; k++) begin
-        lower_p += cap_p[k];
-        lower_n += cap_n[k];
-      end
-      residue_p = cap_p[10 - i] - lower_p;
-      residue_n = cap_n[10 - i] - lower_n;
-      expected_mis[i] = 32.0 * (residue_p + residue_n) / 2.0;
+      lower = 0.0;
+      for (int k = 5; k < 10 - i; k++)
+        lower += bit_step(k);
+      expected_mis[i] = (bit_step(10 - i) - lower) / code_volts;
       expected_cal[i] = (expected_mis[i] - above) / 2.0;
       tolerance_cal[i] = (0.5 + 1.0 / 32.0 + tolerance_above) / 2.0 + 1.0 / 32.0;
       above += expected_cal[i];
@@ -173,16 +119,17 @@ module eskar_ctrl_tb;
   // one power-up: reset, calibration and eight conversions
   real inputs [8] = '{-0.55, -0.41, -0.24, -0.07, 0.05, 0.21, 0.38, 0.56};
 
-  // noise is uniform, in half LSB, and widens every calibration tolerance by its amplitude
+  // noise is gaussian, its sigma in half LSB, and widens every calibration tolerance by four sigma
   task automatic power_up(input logic [1:0] repeats, input real offset, input real dither, input bit convert);
     int repeat_count, ideal, expected_cycles;
-    real measured, offset_lsb;
+    real measured, offset_lsb, noise;
 
     cal_repeats = repeats;
-    v_offset = offset;
-    noise = dither;
+    core.offset_v = offset;
     v_input = 0.0;
     expect_calibration();
+    core.noise_v = dither * code_volts;
+    noise = 4.0 * dither;
 
     @(negedge clk);
     rst_n = 1'b0;
@@ -235,14 +182,14 @@ module eskar_ctrl_tb;
 
     // each input is stepped in during the reset cycle before its frame
     if (convert) begin
-      offset_lsb = v_offset / half_lsb_volts / 2.0;
+      offset_lsb = core.offset_v / code_volts / 2.0;
       @(posedge eoc);
       foreach (inputs[n]) begin
         #1000;
         v_input = inputs[n];
         @(posedge eoc);
         #200;
-        ideal = $floor(v_input / LSB - offset_lsb) + 512;
+        ideal = $floor(v_input / LSB + offset_lsb) + 512;
         ideal = ideal < 0 ? 0 : ideal > 1023 ? 1023 : ideal;
         $display("  input %6.3f V: code %4d ideal %4d raw %4d", v_input, code, ideal, dut.raw);
         check(int'(code) - ideal <= 1 && ideal - int'(code) <= 1,
@@ -253,11 +200,6 @@ module eskar_ctrl_tb;
   endtask
 
   initial begin
-    for (int k = 0; k < 11; k++) begin
-      cap_p[k] = nominal[k] + error_p[k];
-      cap_n[k] = nominal[k] + error_n[k];
-    end
-
     repeat (2) @(posedge clk);
     for (int repeats = 0; repeats < 4; repeats++)
       power_up(repeats[1:0], 2.5e-3, 0.0, 1'b1);

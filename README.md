@@ -79,17 +79,30 @@ Two commands, from a clone on a machine of the project's kind (IHP SG13G2 kit un
 
 `signoff/cdac.toml` judges the drawn array alone: DRC, LVS, the MSB transition on the extracted netlist and the mid rule.
 
-Other targets: `make layout` writes the array's GDS into `build/layout/`, `make layout-png` redraws `doc/cdac_layout.png` from it, `make rtl-test` runs the controller's own Icarus testbench, and `make review` runs the design review's recorded checks (R2, R4 and R5 in the design review).
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make rtl-test` | runs the controller's Icarus testbench and reset test around the core model |
+| `make layout` | writes the array's GDS into `build/layout/` |
+| `make layout-png` | redraws `doc/cdac_layout.png` from it |
+| `make plots` | runs the model bench at tt with nominal devices and redraws the datasheet's spectrum and linearity plots in `doc/` |
+| `make model-sweep` | runs the model over 64 fixed seeds at tt, slow and fast and writes `doc/model_sweep.csv` |
+| `make review` | runs the design review's recorded checks (R2, R4 and R5 in the design review) |
+
+A code record can be judged the same way as the model's, one code a line: `python3 -m eskar.metrics sine FILE` prints `sndr_db`, `enob` and `sfdr_db` of a coherent sine, and `python3 -m eskar.metrics ramp FILE` prints `dnl_lsb` and `inl_lsb` of a ramp that overdrives both ends.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the analog blocks, one a file: `sampler`, `cdac`, `driver`, `comparator`, and `eskar_core`, which wires them together |
-| `benches/` | ngspice benches, the calibrate bench's script, the controller's co-simulation interface |
-| `rtl/`, `tb/` | the controller, its Icarus testbench and its d_cosim wrapper |
+| `benches/` | ngspice benches, the scripts of the command benches (calibrate, model, controller), the controller's co-simulation interface |
+| `model/` | the real-number model of the analog core and the testbench that converts records with it |
+| `rtl/`, `tb/` | the controller, its Icarus testbench and reset test, and its d_cosim wrapper |
+| `flow/` | the stock OpenROAD flow's configuration, SDC and script for the controller |
 | `layout/` | the klayout.db script that draws the CDAC array, and the one that takes its picture |
-| `eskar/` | Python measurement code: the line fit, the unit mismatch draw, the array's net-to-net capacitances and the calibration codes that they predict |
-| `tests/` | pytest cases of the measurement code, planted faults in `tests/faults/` |
+| `eskar/` | Python: SNDR, DNL and INL, the line fit, the unit mismatch draw, the array's net-to-net capacitances, the model's parameters, the sampler's delay fit and the datasheet plots |
+| `tests/` | pytest cases of the Python code, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, their locked limits and the pending list |
-| `doc/` | design review, design failures, the layout's picture |
+| `doc/` | datasheet, design review, design failures, plots and the model sweep |
