@@ -132,8 +132,11 @@ def main():
     print(f"enob = {spectrum['enob']:.3f}")
     print(f"sfdr_db = {spectrum['sfdr_db']:.3f}")
     print(f"sndr_1pct_db = {drawn_spectrum['sndr_db']:.3f}")
-    print(f"dnl_lsb = {linearity['dnl_lsb']:.3f}")
-    print(f"inl_lsb = {linearity['inl_lsb']:.3f}")
+    # the rows hold the size of the worst error, and the sign is printed beside it
+    print(f"dnl_worst_lsb = {linearity['dnl_lsb']:+.3f}")
+    print(f"inl_worst_lsb = {linearity['inl_lsb']:+.3f}")
+    print(f"dnl_lsb = {abs(linearity['dnl_lsb']):.3f}")
+    print(f"inl_lsb = {abs(linearity['inl_lsb']):.3f}")
 
     count = int(os.environ.get("ESKAR_MODEL_SWEEP", "0"))
     if count:

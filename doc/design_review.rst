@@ -88,16 +88,28 @@ the row says schematic.
      - high
      - Both polarities, ``cal_repeats`` averaging (default 4) and four
        fractional bits of D_cal.
-     - Covered by the model bench and a 64-seed sweep, which come with the
-       model.
+     - ``model`` at every corner with two samples, calibrating with four
+       repeats: 57.3 to 58.2 dB (clean-clone CI run of commit a8998ef).
+       ``make model-sweep`` runs the model over 64 fixed seeds at each
+       corner with the kit's unit mismatch drawn: mean 58.37, 58.40 and
+       57.93 dB and worst 56.63, 56.66 and 56.33 dB at tt, slow and fast,
+       none below 56 dB. With a 1% unit draw the worst are 55.73, 55.74 and
+       55.44 dB, and 1, 1 and 2 of the 64 fall below 56 dB (run of
+       2026-12-21, recorded in doc/model_sweep.csv).
    * - R7
      - The controller-to-DAC path did not fit the clock-high half at slow,
        and d_cosim outputs have no delay.
      - high
      - The comparator's clock buffer delays its strobe. Every bench delivers
        each control ``tctrl`` after the rising edge through a kit buffer.
-     - ``tctrl`` in every bench; ``convert`` at slow. The controller's STA
-       comes with its flow.
+     - ``tctrl`` in every bench; ``convert`` at slow. ``controller_flow``
+       times the routed controller with its analog controls held within
+       ``tctrl`` (1.4 ns at slow, 0.7 ns at fast, the clock tree included)
+       and a 5% derate: worst setup slack 0.128 ns at slow and 0.095 ns at
+       fast, hold 0.367 and 0.127 ns (``signoff sim`` of 2026-12-21). The
+       first routed controller missed setup by 1.447 ns, because synthesis
+       folded each pair of sums that ``cmp`` selects into one adder with
+       ``cmp`` on its carry (design failure notes, Controller).
    * - R8
      - Rounding alone can move D_mis by 1 code.
      - medium
@@ -136,14 +148,20 @@ the row says schematic.
      - high
      - The sampler's error at 4.9 MHz slopes is measured at several input
        levels and passed to the model as a parameter of ``sndr_db``.
-     - Open: comes with the model, and is listed in signoff/pending.
+     - The ``model_sampler`` block run of the model bench ramps the input
+       through four levels at the slope of a -0.5 dBFS 4.9 MHz sine, rising
+       and falling, and fits the delay against level. The delay changes by
+       1.8, 5.6 and 0.4 ps over the levels at tt, slow and fast, about
+       0.08 LSB at slow (block runs of 2026-12-21), and the model samples
+       each input that much earlier or later.
    * - C2
      - ``top_rst`` falling with ``track``, a little late, corrupts the sample.
      - high
      - ``top_rst`` is low throughout the tracking cycle, so ``track`` alone
        sets the sampling instant.
-     - The controller's testbench checks that ``top_rst`` is never high
-       while ``track`` is high.
+     - The controller's testbench (``controller`` bench, around the model)
+       checks that ``top_rst`` is never high while ``track`` is high, on
+       every cycle of eight power-ups: 0 failures in 9878 checks.
    * - C3
      - A stray from ``mid`` to ``top`` enlarges the LSB weights 31 times more
        than a stray to ground shrinks them.
@@ -234,7 +252,13 @@ the row says schematic.
        input pair there (16.8 fF a pin in ``.ac`` runs of the comparator,
        2026-12-21) and the extracted array holds 19.7 fF from each top
        plate to ground (its extracted netlist); it is listed in
-       signoff/pending.
+       signoff/pending. The model freezes kT/C on each node's whole
+       capacitance and adds the comparator's noise at its pins, so both
+       reach the input through the node's own attenuation, which the
+       ``model_settle`` block run measures on the whole core. There the
+       M1 step keeps 0.917 and 0.926, 0.882 and 0.890, and 0.871 and 0.866
+       of the signal at tt, slow and fast, and the model gives 57.3 to
+       58.2 dB (``model`` in the clean-clone CI run of commit a8998ef).
    * - D3
      - One CI run took 343 CPU minutes, and the extracted array, the new
        rows and the faults add to it.
@@ -249,7 +273,12 @@ the row says schematic.
        commit ae223da took 34.7 minutes and 250 CPU minutes on 8 cores,
        with the extracted array, the new rows and two faults, and that of
        commit 18db68a, with the offset row at every corner, 31.2 minutes and
-       239 CPU minutes.
+       239 CPU minutes. With the model bench at every corner and sample,
+       the controller's bench and flow and four faults, that of commit
+       a8998ef took 49.8 minutes and 270 CPU minutes, with two model runs
+       outside CI on the machine for its first 10 minutes. The model bench
+       takes 5.5 to 6.1 minutes a run, and the array fault reruns it six
+       times.
    * - D4
      - Expected codes from each MIM instance's value miss extracted
        coupling, and 0.33 fF from ``top_p`` to ``bp_p5`` moves D_mis(M5)
@@ -259,7 +288,13 @@ the row says schematic.
        net-to-net capacitances, the other side's nets with the opposite
        sign, and solves the top and ``mid`` nodes of both sides together.
      - ``calibrate`` on the extracted array; pytest cases of
-       ``eskar.capacitance`` with coupling to each side's plates.
+       ``eskar.capacitance`` with coupling to each side's plates. The model
+       takes the same net-to-net capacitances, read in its own block run
+       and draw, so its DNL and SNDR see the extracted coupling. It agrees
+       with the transistors within 1 LSB on the eight DC inputs at tt
+       (``convert``'s ``model_error_lsb`` in the clean-clone CI run of
+       commit a8998ef), and it found the LSB segment 3.4% light under the
+       first ``mid`` rule (C3).
    * - D5
      - A bootstrap on VCM charged only while its switch is open would never
        charge, because ``top_rst`` is held from power-up.

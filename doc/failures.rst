@@ -367,6 +367,15 @@ Path of the built controller lost
    ``$ROOT`` in it. Benches run under signoff get the file linked, and the
    calibrate bench links ``$root`` to the project in its run folder.
 
+Late comparator decision on a carry chain
+   The RTL selects between two sums that are ready before ``cmp`` arrives,
+   but synthesis folded each pair into one adder with ``cmp`` on its carry
+   and invert inputs, so the decision, 6.9 ns after the edge, ran through a
+   13-bit carry chain. The routed controller missed setup by 1.447 ns at
+   slow (``controller_flow``, 2026-12-21), and neither the flow's options
+   nor keep attributes on the sums changed it. Each select is now a small
+   module that synthesis keeps, and the worst setup slack is 0.095 ns.
+
 Correction accumulated one cycle late
    The first RTL accumulated the correction on bit steps 2 to 5 instead of
    1 to 4. The testbench's eight conversions catch it.

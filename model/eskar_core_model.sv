@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
 
-// real-number model of the analog core: sampler, array, drivers and comparator
-// parameters come from a file of "name value" lines named by +model=FILE, noise from +seed=N
 module eskar_core_model (
   input  real         vip,
   input  real         vin,

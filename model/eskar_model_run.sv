@@ -1,8 +1,5 @@
 `timescale 1ps/1ps
 
-// the controller around the core model, converting a sine, a ramp or a list of dc inputs
-// plusargs: +model=FILE +seed=N +repeats=R +codes=FILE, then +sine=CYCLES or +ramp or +dc=FILE,
-// +samples=N, +amplitude=V (sine peak or ramp end, differential), and +quiet for noiseless conversions
 module eskar_model_run;
 
   // a whole number of picoseconds each half, so the frames and the input keep one time base

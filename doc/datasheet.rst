@@ -1,0 +1,674 @@
+eskar datasheet
+===============
+
+eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a
+microcontroller's analog subsystem, on IHP SG13G2 with sg13_lv devices and
+cap_cmim capacitors, for 1.08 to 1.32 V and -40 to 85 C. It samples on the
+bottom plates of a split capacitor DAC through clock-boosted bootstrapped
+switches, switches the array around VCM, and resolves each bit with a
+StrongARM comparator. At power-up it measures the mismatch of its four
+largest capacitors with its own LSB segment and corrects every later code
+digitally. One 120 MHz clock runs a 12-cycle frame.
+
+.. code-block:: text
+
+     vip --+   +-----------+ bp_p[5:0]  +-------------------+ top_p  +------------+
+           +-->|  sampler  |----------->|       cdac        |------->| comparator |--> cmp
+     vin --+   | bootstrap |----------->| M5..M0 | B | L5..L1|------->| StrongARM, |
+               | booster   | bp_n[5:0]  |     per side      | top_n  | SR latch   |
+     vcm ----->| top reset |--top,mid-->+-------------------+        +-----^------+
+     clk ----->+--^-----^--+              ^ 22 bottom plates               | clk
+                  |     |  hold           |                                |
+               track top_rst       +------+------+                         |
+                  |     |          | driver x22  |<-- vrefp vrefn vcm      |
+                  |     |          +------^------+                         |
+                  |     |            up[10:0] dn[10:0]                     |
+               +--+-----+-----------------+-----------------------------+  |
+               |  eskar_ctrl: SAR sequence, calibration, D_cal           |<-+-- clk, rst_n, cal_repeats
+               +-------------------------------------------------------+--> code[9:0], eoc, cal_done, cal_error
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Function
+   * - ``vip``, ``vin``
+     - analog in
+     - Differential input, ±0.6 V full scale around VCM. One LSB is 1.17 mV.
+   * - ``vrefp``, ``vrefn``, ``vcm``
+     - analog in
+     - References of 0.9, 0.3 and 0.6 V, each from a source of at most 50 ohm.
+   * - ``clk``
+     - in
+     - 120 MHz clock, 50% duty cycle. It also pumps the sampler's booster.
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low. Calibration starts when it is released.
+   * - ``cal_repeats[1:0]``
+     - in
+     - Repeats of each calibration measurement: 1, 2, 4 or 8 (0 to 3). Held static.
+   * - ``code[9:0]``
+     - out
+     - Corrected code, offset binary, saturated at 0 and 1023.
+   * - ``eoc``
+     - out
+     - High for one cycle when ``code`` holds a new conversion.
+   * - ``cal_done``
+     - out
+     - High once calibration has finished and conversions run.
+   * - ``cal_error``
+     - out
+     - Set when the comparator's offset exceeds 20 calibration codes.
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V for the analog core and the controller.
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+A frame is twelve cycles of 8.33 ns, 100 ns in all. The controller updates
+its outputs on the rising edge, the DAC settles while the clock is high, and
+the comparator decides after the falling edge, delayed by its own clock
+buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cycle
+     - Action
+   * - 0
+     - Tracking. The MSB bottom plates follow the input while the top plates
+       and ``mid`` are held at VCM. When ``track`` falls, the top-plate
+       switches open first and set the sampling instant.
+   * - 1
+     - The MSB plates return to VCM, and the comparator resolves the sign.
+   * - 2 to 6
+     - M5 to M1 go to VREF+ or VREF- on the last decision, the N side mirrored.
+   * - 7 to 10
+     - L5 to L2, the same way.
+   * - 11
+     - Reset. Every plate returns to VCM and the top plates are reset. The
+       code of the frame leaves with ``eoc``.
+
+The code is the raw result plus the sum of the calibration corrections of
+M5 to M2, each with the sign of the direction in which its capacitor was
+switched, rounded once and saturated.
+
+Calibration
+~~~~~~~~~~~
+
+After ``rst_n`` rises the controller waits 16 cycles with the top plates
+reset, then measures the comparator's offset and, for M5 to M2 in both
+polarities, the residue of each capacitor against all lower MSB capacitors.
+Each measurement is quantized by the LSB segment into a signed code in half
+LSB and repeated ``cal_repeats`` times. Calibration takes 16 + 88 x
+repeats cycles, 0.87 us with one repeat and 3.1 us with the default of four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Step
+     - Cycles
+     - Action
+   * - Offset
+     - 8 a repeat
+     - Reset, release for one cycle, then a sign decision and L5 to L1.
+       The average is D_os.
+   * - Residue of M5 to M2
+     - 10 a repeat and polarity
+     - Preset (the capacitor at VCM, every lower MSB capacitor at a
+       reference, top plates reset), release, flip, settle, then a sign
+       decision and L5 to L1. The two polarities' codes less D_os average to
+       D_mis.
+
+From M5 down, D_cal = (D_mis less the sum of D_cal above) / 2, kept with four
+fractional bits.
+
+Specification and results
+-------------------------
+
+Every figure below was measured in the clean-clone CI run of commit
+a8998ef on 2026-12-21 (``make test``), unless its row names another run. In
+every transistor bench the capacitor array is its extracted layout
+(capacitance only) and the sampler, drivers and comparator are schematics
+with the kit's junction estimates, which the source column calls
+"extracted array". Model figures come from the real-number model with
+parameters from block runs at the same corner and sample. The corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff,
+1.32 V, 85 C, bcs passives). Rows with samples draw the kit's mismatch with
+fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 14 7 11
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Source
+   * - Code error after offset and gain fit, eight DC inputs, tt
+     - 1.5 max
+     - 0.428
+     -
+     -
+     - LSB
+     - extracted array
+   * - Code error after offset and gain fit, eight DC inputs
+     - 1.5 max
+     - 0.428
+     - 0.523
+     - 0.428
+     - LSB
+     - extracted array
+   * - MSB error code against the simulated capacitances, 1% unit draw, two samples
+     - 1 max
+     - 0.265, 0.459
+     - 0.566, 0.443
+     - 0.308, 0.387
+     - code
+     - extracted array
+   * - Full-scale step from 100 ohm tracked to 0.5 LSB
+     - 8.3 max
+     - 1.557
+     - 2.509
+     - 1.241
+     - ns
+     - extracted array
+   * - MSB transition settled to 0.5 LSB
+     - 4.0 max
+     - 1.033
+     - 3.057
+     - 2.522
+     - ns
+     - extracted array
+   * - Comparator decision at 1 mV overdrive
+     - 2.0 max
+     - 0.405
+     - 0.700
+     - 0.308
+     - ns
+     - extracted array
+   * - Comparator noise, input-referred at its pins, estimate from ``.noise``
+     - 0.35 max
+     - 0.136
+     - 0.130
+     - 0.144
+     - mV
+     - extracted array
+   * - Analog blocks and reference loads at 10 MS/s, controller apart
+     - 0.4 max
+     - 0.237
+     -
+     -
+     - mW
+     - extracted array
+   * - Sampled capacitance, smaller side
+     - 250 min
+     - 352.4
+     - 381.4
+     - 319.8
+     - fF
+     - extracted array
+   * - Clock cycles until the boosted drive and the top gate settle
+     - 16 max
+     - 6
+     - 10
+     - 7
+     - cycles
+     - extracted array
+   * - SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples
+     - 56 min
+     - 57.46, 57.57
+     - 57.33, 58.20
+     - 57.31, 57.96
+     - dB
+     - model
+   * - SNDR, stretch row
+     - 58 min
+     - 57.46, 57.57
+     - 57.33, 58.20
+     - 57.31, 57.96
+     - dB
+     - model
+   * - DNL after calibration, stretch row, two samples
+     - 0.5 max
+     - 1.0, 1.0
+     - 1.0, 1.0
+     - 1.0, 1.0
+     - LSB
+     - model
+   * - Model codes against transistor codes, eight DC inputs
+     - 1 max
+     - 1
+     -
+     -
+     - LSB
+     - model and extracted array
+   * - Controller testbench failures, Icarus
+     - 0 max
+     - 0
+     -
+     -
+     - failures
+     - RTL
+   * - Controller outputs unknown after reset, Icarus
+     - 0 max
+     - 0
+     -
+     -
+     - outputs
+     - RTL
+   * - Controller worst setup slack, 120 MHz, 5% derate
+     - 0 min
+     - 0.095
+     -
+     -
+     - ns
+     - routed controller
+   * - Controller worst hold slack, 5% derate
+     - 0 min
+     - 0.127
+     -
+     -
+     - ns
+     - routed controller
+   * - Controller violations after detailed routing
+     - 0 max
+     - 0
+     -
+     -
+     - violations
+     - routed controller
+   * - MSB transition, analog configuration
+     - 4.0 max
+     - 1.032
+     - 3.058
+     - 2.522
+     - ns
+     - extracted array alone
+   * - Comparator offset, 3 sigma of 20 samples (project row)
+     - ±20
+     - -12.8..12.3
+     - -14.5..13.6
+     - -13.1..12.8
+     - code
+     - extracted array
+   * - Top-plate gate at 90% after its enable (project row)
+     - 1.5 max
+     - 0.645
+     - 1.068
+     - 0.510
+     - ns
+     - extracted array
+   * - Largest voltage across a sampler device (project row)
+     - 1.5 max
+     - 1.369
+     - 1.423
+     - 1.453
+     - V
+     - extracted array
+   * - ``mid`` rule, \|C(mid) - 32 C_B L/M\| (project row)
+     - 1 max
+     - 0.086
+     -
+     -
+     - fF
+     - extracted array alone
+
+The controller's rows have no process corner of their own: the testbench and
+reset test are RTL simulations, and the flow times the routed controller at
+the kit's slow and fast Liberty corners itself and reports the worse. The
+``mid`` rule sums the plain extracted capacitors, which do not change with
+the corner. The DNL row read no value in that run, because the bench printed
+the worst DNL with its sign (-1.000 in every run) against a row that holds
+its size. The bench now prints the size as ``dnl_lsb`` and the signed value
+as ``dnl_worst_lsb``.
+
+The DNL of 1 LSB is a missing code where the rounded correction of the
+calibrated capacitors steps by one across a major transition. The
+correction is digital, so it repairs INL while the decision levels, and so
+DNL, stay those of the array. The SNDR stretch row of 58 dB is met in one of
+the six samples.
+
+Model
+-----
+
+The system figures come from a real-number SystemVerilog model of the
+analog core (model/eskar_core_model.sv) driven by the controller's own RTL in
+Icarus. The model keeps the charge of each side's top and ``mid`` nodes and
+solves the node voltages from the net-to-net capacitances of the extracted
+array, MIM units and extracted coupling alike, with the other side's nets
+entering with the opposite sign. When the top-plate switches open, each node
+freezes its charge with the kT/C noise of its whole capacitance, and the
+sampled input is taken at the sampling instant less the sampler's tracking
+delay at that level. At each strobe the comparator sees the top-plate
+difference with the part of the last step still unsettled, less its offset,
+plus Gaussian noise. kT/C and comparator noise therefore reach the input
+through the node's own attenuation.
+
+The model bench runs these block runs at its corner and mismatch sample,
+each through the corner's models and the cells' netlists, the array
+extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Block run
+     - Parameters taken
+   * - ``model_settle``
+     - L5, M1 and M5 steps at the top plates of the whole core, the
+       capacitance of every array capacitor in the same run and draw, the
+       top and ``mid`` nodes' capacitance beside the array (fitted to the L5
+       and M1 steps near balance), and the part of the M5 step left at the
+       strobe
+   * - ``comp_offset``
+     - comparator offset at its pins, by a search through the array
+   * - ``comp_noise``
+     - comparator noise at its pins, an estimate from ``.noise``
+   * - ``model_sampler``
+     - tracking delay against the differential input level on the slopes
+       of a -0.5 dBFS 4.9 MHz sine, fitted as d0 + d1 x + d2 x\ :sup:`2`
+
+The model then calibrates with four repeats and converts 4096 samples of a
+coherent sine at 2003/4096 of the sample rate (4.89 MHz) at -0.5 dBFS, the
+same sine with a 1% unit draw added to every MIM unit, and a ramp of 16384
+samples from -0.62 to +0.62 V whose conversions run noiseless, so that the
+histogram shows the static DNL and INL that the calibration leaves. The
+records are judged by ``eskar.metrics``.
+
+.. list-table:: Model bench at each corner and sample (CI run of a8998ef)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Run
+     - SNDR (dB)
+     - SFDR (dB)
+     - SNDR, 1% draw (dB)
+     - INL (LSB)
+     - Signal kept at the plates
+     - Comparator offset, noise (mV)
+     - Sampler delay spread (ps)
+   * - tt sample 1
+     - 57.46
+     - 67.7
+     - 56.70
+     - -0.67
+     - 0.917
+     - -0.74, 0.136
+     - 2.5
+   * - tt sample 2
+     - 57.57
+     - 67.2
+     - 59.70
+     - -0.80
+     - 0.926
+     - 0.12, 0.133
+     - 1.7
+   * - slow sample 1
+     - 57.33
+     - 65.0
+     - 56.36
+     - 0.77
+     - 0.882
+     - -0.18, 0.128
+     - 6.5
+   * - slow sample 2
+     - 58.20
+     - 70.5
+     - 59.67
+     - -0.80
+     - 0.890
+     - -0.24, 0.125
+     - 6.7
+   * - fast sample 1
+     - 57.31
+     - 67.5
+     - 57.15
+     - -0.71
+     - 0.871
+     - -0.72, 0.144
+     - 0.9
+   * - fast sample 2
+     - 57.96
+     - 69.2
+     - 59.29
+     - 0.68
+     - 0.866
+     - 0.31, 0.142
+     - 0.2
+
+The signal kept at the plates is the M1 step at the top plates of the whole
+core near balance, against one MSB unit of an ideal array. The part of the
+M5 step left at the strobe is below 0.1% at every corner. Each model bench
+run took 5.5 to 6.1 minutes of wall time in that CI run, one thread each.
+
+.. image:: model_spectrum.png
+   :width: 100%
+
+.. image:: model_linearity.png
+   :width: 100%
+
+The two plots come from a model bench run at tt with nominal devices
+(``make plots``, run of 2026-12-21). It gave 59.24 dB SNDR and 72.0 dB SFDR,
+57.50 dB with the 1% unit draw, DNL of -0.42 LSB and INL of -0.48 LSB. The CI
+samples above, with the kit's mismatch drawn, give 1.0 to 1.9 dB less.
+
+``make model-sweep`` runs the model bench once at each corner with nominal
+devices and then the model over 64 fixed seeds. Each seed draws the kit's
+MIM unit mismatch (1% over the square root of the unit's area, 0.38%) into
+the capacitances of that run, and then, separately, a 1% unit draw, each
+with its own noise. The other parameters are those of the nominal run, so
+the comparator's offset does not vary. doc/model_sweep.csv holds every seed
+(run of 2026-12-21, 20.8 minutes of wall time for the three corners).
+
+.. list-table:: SNDR over 64 seeds (dB)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Kit mismatch, mean
+     - worst
+     - below 56 dB
+     - 1% draw, mean
+     - worst
+     - below 56 dB
+   * - tt
+     - 58.37
+     - 56.63
+     - 0
+     - 57.75
+     - 55.73
+     - 1
+   * - slow
+     - 58.40
+     - 56.66
+     - 0
+     - 57.71
+     - 55.74
+     - 1
+   * - fast
+     - 57.93
+     - 56.33
+     - 0
+     - 57.40
+     - 55.44
+     - 2
+
+The model is driven by model/eskar_model_run.sv, whose plusargs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plusarg
+     - Meaning
+   * - ``+model=FILE``
+     - parameter file, one ``name value`` line each
+   * - ``+seed=N``
+     - seed of every noise draw
+   * - ``+repeats=R``
+     - ``cal_repeats`` of 1, 2, 4 or 8
+   * - ``+codes=FILE``
+     - output, one code a line
+   * - ``+sine=CYCLES``, ``+ramp`` or ``+dc=FILE``
+     - input: a coherent sine, a linear ramp, or a list of DC inputs in volts
+   * - ``+samples=N``, ``+amplitude=V``
+     - record length, and the differential peak or ramp end
+   * - ``+quiet``
+     - conversions after calibration without noise
+
+Controller
+----------
+
+The controller (rtl/eskar_ctrl.sv) runs the conversion and calibration
+sequences from ``clk``. Its own testbench runs it around the core model
+(``controller`` bench): calibration with each ``cal_repeats``, eight
+conversions checked against the codes that the model's capacitances
+predict, ``cal_error`` for an offset beyond 20 codes, and the outputs'
+protocol on every cycle, ``top_rst`` never high while ``track`` is. A reset
+test drives every input unknown, asserts reset, and counts output bits that
+are unknown at any nanosecond after it, through calibration and the first
+frames.
+
+The stock OpenROAD flow for ihp-sg13g2 (flow/) routes it at 120 MHz, and
+OpenSTA times the routed netlist at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5% derate. Every analog control must
+arrive within ``tctrl`` of the rising edge at the ``clk`` pin, clock tree
+included: 1.4 ns at slow and 0.7 ns at fast. ``cmp`` arrives 6.9 ns after
+the edge at worst.
+
+.. list-table:: Routed controller (CI run of a8998ef)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Unit
+   * - Worst setup slack, slow and fast
+     - 0.128, 0.095
+     - ns
+   * - Worst hold slack, slow and fast
+     - 0.367, 0.127
+     - ns
+   * - Violations after detailed routing
+     - 0
+     -
+   * - Standard-cell area
+     - 28458
+     - um\ :sup:`2`
+   * - Cells, of them flip-flops
+     - 1834, 209
+     -
+   * - Power at 120 MHz, typical corner, vectorless estimate
+     - 2711
+     - uW
+   * - Flow run time on two threads
+     - 5.8
+     - minutes
+
+The controller's power is reported apart from the analog blocks' 0.237 mW.
+It is a vectorless estimate. In the flow's final report of that run the
+clock tree takes about 40% of the power and the flip-flops about 48%, and
+nothing is clock-gated.
+
+Capacitor array
+---------------
+
+The capacitor array is drawn by layout/cdac.py with the kit's MIM PCell,
+one instance a unit, common-centroid on each side with a ring of dummies.
+It measures 93.8 um by 50.5 um (4736.9 um\ :sup:`2`), passes the kit's DRC
+and matches its schematic in LVS (``signoff run signoff/cdac.toml``). The
+extraction is capacitance only. Every bench that holds the array simulates
+its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 50
+
+   * - Capacitor
+     - Units
+     - Weight
+     - Use
+   * - M5 to M1
+     - 16 to 1
+     - 256 to 16 LSB
+     - sampled, switched in bit cycles 2 to 6
+   * - M0
+     - 1
+     - none
+     - sampled, calibration presets
+   * - Bridge
+     - 1.04
+     - none
+     - joins ``top`` to the LSB segment's ``mid``
+   * - L5 to L2
+     - 16 to 2
+     - 8 to 1 LSB
+     - switched in bit cycles 7 to 10
+   * - L1
+     - 1
+     - 0.5 LSB
+     - calibration quantization
+
+A unit is 2.6 um square (10.6 fF typical). The bridge is 2.65 um square,
+about 0.4 fF larger, which makes up for the 12.6 fF from ``mid`` to ground
+in the layout, so that an LSB unit weighs 1/32 of an MSB unit at the top
+plates.
+
+.. image:: cdac_layout.png
+   :width: 100%
+
+Verification
+------------
+
+``make test`` runs the Python tests, then ``signoff run`` on
+signoff/eskar.toml and signoff/cdac.toml at once. The first holds every row
+above at tt, slow and fast; the second holds the drawn array alone: DRC,
+LVS, the MSB transition on its extracted netlist and the ``mid`` rule.
+Four planted faults, each a patch applied to a copy, must turn a passing row
+into a failing one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - ``short_preamp_load``
+     - the preamplifier's load resistors drawn 2.3 um long instead of 23 um
+     - comparator noise, 0.717 to 0.760 mV
+   * - ``bridge_tab_under_mid_stub``
+     - the bridge's tab drawn under the whole ``mid`` stub
+     - ``mid`` rule, 4.56 fF
+   * - ``msb_map_slip``
+     - an M2 unit typed in the MSB map where an M4 unit belongs
+     - model SNDR, 32.18 to 32.26 dB in all six runs
+   * - ``correction_sign``
+     - the correction of the calibrated decisions with the wrong sign
+     - controller testbench, 42 failures
+
+In the CI run of a8998ef all four were caught, both configurations gave
+SIGNOFF PASS, and the run took 49.8 minutes of wall time and 270 CPU minutes
+on 8 cores, against an aim of 30 minutes. Two model bench runs outside CI
+shared the machine for its first 10 minutes. The convert bench took 25 to
+26 minutes a corner, the calibrate bench 11 to 16 minutes a sample, the
+model bench 5.5 to 6.1 minutes a run, the controller's flow 5.8 minutes and
+the faults 14.7 minutes together.
+
+The plots of this datasheet are made by ``make plots`` from a model bench
+run at tt with nominal devices, and the sweep by ``make model-sweep``.

@@ -21,50 +21,60 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
 
 ## Results
 
-Every figure below was measured by `make test` in the clean-clone CI run of commit 18db68a on 2026-12-21, whose verdicts were SIGNOFF PASS for `signoff/cdac.toml` and SIGNOFF OPEN for `signoff/eskar.toml`. In every bench the capacitor array is its extracted layout (capacitance only) and the sampler, drivers and comparator are schematics with the kit's junction estimates, so each figure of the table is marked "extracted array". The calibration row has two mismatch samples a corner and the comparator offset row twenty. Every row of the specification that the transistor benches judge is met at every corner. The model, the controller's bench and flow, and the array and controller faults are not built yet, and `signoff/pending` lists them.
+Every figure below was measured by `make test` in the clean-clone CI run of commit a8998ef on 2026-12-21, whose verdicts were SIGNOFF PASS for both `signoff/eskar.toml` and `signoff/cdac.toml`. In every transistor bench the capacitor array is its extracted layout (capacitance only) and the sampler, drivers and comparator are schematics with the kit's junction estimates ("extracted array"). Model figures come from the real-number model with parameters from block runs at the same corner and mismatch sample. The datasheet (`doc/datasheet.rst`) gives the conditions, the model's figures for each sample and the controller's area and power.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
 | code error after offset and gain fit, tt | at most 1.5 | 0.428 | - | - | LSB | extracted array |
-| code error after offset and gain fit | at most 1.5 | 0.428 | 0.684 | 0.428 | LSB | extracted array |
-| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.258, 0.372 | 0.308, 0.346 | 0.556, 0.520 | code | extracted array |
-| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.557 | 2.509 | 1.240 | ns | extracted array |
-| MSB transition settled to 0.5 LSB | at most 4.0 | 1.032 | 3.057 | 2.524 | ns | extracted array |
+| code error after offset and gain fit | at most 1.5 | 0.428 | 0.523 | 0.428 | LSB | extracted array |
+| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.265, 0.459 | 0.566, 0.443 | 0.308, 0.387 | code | extracted array |
+| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.557 | 2.509 | 1.241 | ns | extracted array |
+| MSB transition settled to 0.5 LSB | at most 4.0 | 1.033 | 3.057 | 2.522 | ns | extracted array |
 | comparator decision at 1 mV, from the strobe | at most 2.0 | 0.405 | 0.700 | 0.308 | ns | extracted array |
 | comparator noise, estimate from .noise | at most 0.35 | 0.136 | 0.130 | 0.144 | mV | extracted array |
 | analog blocks and reference loads, tt | at most 0.4 | 0.237 | - | - | mW | extracted array |
 | sampled capacitance, smaller side | at least 250 | 352.4 | 381.4 | 319.8 | fF | extracted array |
 | cycles until the boosted drive and the top gate settle | at most 16 | 6 | 10 | 7 | cycles | extracted array |
-| comparator offset, 3 sigma of 20 samples (project row) | within 20 | -13.3..12.7 | -15.0..14.1 | -13.6..13.2 | code | extracted array |
-| top-plate gate at 90% after its enable (project row) | at most 1.5 | 0.645 | 1.068 | 0.509 | ns | extracted array |
-| largest voltage across a sampler device (project row) | at most 1.5 | 1.369 | 1.423 | 1.452 | V | extracted array |
-| MSB transition, `cdac.toml` | at most 4.0 | 1.032 | 3.058 | 2.525 | ns | extracted array alone |
-| mid rule, \|C(mid to ground) - 31 C(mid to top)\| (project row) | at most 1 | 0.057 | 0.057 | 0.057 | fF | extracted array alone |
+| SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples | at least 56 | 57.46, 57.57 | 57.33, 58.20 | 57.31, 57.96 | dB | model |
+| SNDR, stretch row | at least 58 | 57.46, 57.57 | 57.33, 58.20 | 57.31, 57.96 | dB | model |
+| DNL after calibration, stretch row | at most 0.5 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | LSB | model |
+| model codes against transistor codes, eight DC inputs | at most 1 | 1 | - | - | LSB | model, extracted array |
+| controller testbench failures | at most 0 | 0 | - | - | failures | RTL, Icarus |
+| controller outputs unknown after reset | at most 0 | 0 | - | - | outputs | RTL, Icarus |
+| controller setup slack at 120 MHz, slow and fast, 5% derate | at least 0 | 0.095 | - | - | ns | routed controller |
+| controller hold slack, slow and fast, 5% derate | at least 0 | 0.127 | - | - | ns | routed controller |
+| controller violations after detailed routing | at most 0 | 0 | - | - | violations | routed controller |
+| comparator offset, 3 sigma of 20 samples (project row) | within 20 | -12.8..12.3 | -14.5..13.6 | -13.1..12.8 | code | extracted array |
+| top-plate gate at 90% after its enable (project row) | at most 1.5 | 0.645 | 1.068 | 0.510 | ns | extracted array |
+| largest voltage across a sampler device (project row) | at most 1.5 | 1.369 | 1.423 | 1.453 | V | extracted array |
+| MSB transition, `cdac.toml` | at most 4.0 | 1.032 | 3.058 | 2.522 | ns | extracted array alone |
+| mid rule, \|C(mid) - 32 C_B L/M\| (project row) | at most 1 | 0.086 | 0.086 | 0.086 | fF | extracted array alone |
 
-The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9) and adds 437 fF of extracted wiring capacitance. Both planted faults in the configurations were caught: `short_preamp_load` raises the comparator noise at tt, and `bridge_tab_under_mid_stub` moves the mid rule. The crossings of the specification's ranges are in the design review.
+The two stretch rows are printed and gate nothing. The SNDR of 58 dB is met in one of the six samples, and the DNL is 1 LSB, a missing code where the rounded correction of the calibrated capacitors steps across a major transition. The DNL row read no value in that run, because the model bench printed the worst DNL with its sign (-1.000 in every run); it now prints the size as `dnl_lsb`. The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9). The routed controller holds 1834 cells, 209 of them flip-flops, in 28458 um2, and draws about 2.7 mW at 120 MHz (vectorless, typical corner), reported apart from the analog blocks. All four planted faults were caught.
 
-The top plates keep 0.906, 0.874 and 0.848 of the signal at tt, slow and fast (comp_offset's attenuation, nominal devices, block runs of 2026-12-21), so the fast corner is short of the 0.87 target; `signoff/pending` lists it.
+The top plates keep 0.866 and 0.871 of the signal at fast in the model bench's block runs (0.848 in comp_offset's attenuation), so the fast corner is at or just short of the 0.87 target; `signoff/pending` lists it.
 
 ![CDAC layout](doc/cdac_layout.png)
 
 ### Run time
 
-The CI run took 31.2 minutes of wall time and 239 CPU minutes on 8 cores. The two configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
+The CI run took 49.8 minutes of wall time and 270 CPU minutes on 8 cores, with two model bench runs outside CI on the machine for its first 10 minutes. The two configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 27.6 | 27.9 | 26.2 |
-| calibrate, each sample | 15.1, 14.4 | 15.0, 15.3 | 13.9, 13.4 |
-| sampled | 4.5 | 4.3 | 4.5 |
-| startup | 5.2 | 4.2 | 4.3 |
-| stress | 2.4 | 2.4 | 2.6 |
-| top_gate | 2.4 | 2.4 | 2.5 |
-| track | 2.3 | 2.6 | 3.1 |
-| msb_settle | 2.4 | 2.6 | 2.6 |
-| comp_offset, each sample | 0.2 to 0.3 | 0.2 | 0.1 to 0.2 |
+| convert | 25.6 | 25.7 | 25.0 |
+| calibrate, each sample | 15.6, 15.1 | 16.1, 15.9 | 15.1, 10.8 |
+| model, each sample | 5.9, 5.7 | 5.7, 6.1 | 5.5, 5.7 |
+| sampled | 3.4 | 3.3 | 3.5 |
+| startup | 3.6 | 3.5 | 3.8 |
+| stress | 3.2 | 3.0 | 3.4 |
+| top_gate | 3.0 | 3.0 | 3.3 |
+| track | 2.1 | 2.1 | 2.4 |
+| msb_settle | 2.1 | 2.0 | 2.2 |
+| comp_offset, each sample | 0.2 | 0.2 | 0.2 |
 | comp_delay, comp_noise | 0.1 | 0.1 | 0.1 |
 
-All times are in minutes, taken from the run folders' log times. One decode for both plates of a bit and the KLU solver took convert at tt from 2513 to 1762 CPU seconds with the same codes (`signoff sim` runs of 2026-12-21). The whole CI run is within the 120-minute limit but not within the 30-minute aim, and convert takes 26 to 28 minutes a corner against the aim of 15.
+All times are in minutes, taken from the run folders' log times. The controller's bench took 1 s and its flow 5.8 minutes; the faults took 14.7 minutes together, most of it the six model runs of the array fault. The whole CI run is within the 120-minute limit but not within the 30-minute aim, and convert takes 25 to 26 minutes a corner against the aim of 15.
 
 ## Use
 
