@@ -27,15 +27,27 @@ rtl: build/rtl/eskar_ctrl.vvp
 rtl-test: deps
 	$(PYTHON) benches/controller_bench.py
 
-# capacitor array layout, and its picture in doc/
-layout: build/layout/cdac.gds
+# drawn blocks, and their pictures in doc/
+DRIVERS := $(foreach units,1 2 4 8 16,build/layout/driver_u$(units).gds)
+
+layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/sampler.gds $(DRIVERS)
 
 build/layout/cdac.gds: layout/cdac.py
 	$(PYTHON_EXE) layout/cdac.py $@
 
-layout-png: doc/cdac_layout.png
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) $< $@
 
-doc/cdac_layout.png: build/layout/cdac.gds layout/snapshot.py
+# one script draws the five driver sizes
+$(DRIVERS) &: layout/driver.py layout/kit.py
+	$(PYTHON_EXE) layout/driver.py build/layout
+
+layout-png: doc/cdac_layout.png doc/comparator_layout.png doc/sampler_layout.png doc/driver_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+doc/driver_layout.png: build/layout/driver_u16.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
 
 # datasheet plots from a nominal model run at tt

@@ -4,7 +4,6 @@ capacitances predict, with the residues at the top plates as a second view."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from eskar.calibration import expected_dmis, half_lsb_volts, worst_code_error  # noqa: E402
 from eskar.capacitance import array_capacitors, bit_weights, net_capacitances, printed_values  # noqa: E402
 from eskar.capacitance import expected_dmis as expected_from_capacitance  # noqa: E402
-from eskar.mismatch import draw_units  # noqa: E402
+from eskar import blockrun  # noqa: E402
+from eskar.mismatch import draw_array  # noqa: E402
 
 CAPACITORS = ["m5", "m4", "m3", "m2"]
 HALF_LSB_MV = 1200 / 2048
@@ -30,25 +30,14 @@ def fail(message):
     sys.exit(1)
 
 
-def environment():
-    try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            # a nominal run (no mismatch sample) has an empty seed and draws with seed 0
-            "seed": int(os.environ["SIGNOFF_SEED"] or 0),
-            "fclk": float(os.environ["SIGNOFF_FCLK"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as problem:
-        fail(f"signoff environment incomplete: {problem}")
-
-
 def write_deck(run, sigma, top_rst_delay):
-    drawn, _ = draw_units(run["netlist"].read_text(), sigma, run["seed"])
-    (run["dir"] / "cdac_drawn.spice").write_text(drawn)
-    capacitors = array_capacitors(drawn)
+    try:
+        drawn, _ = draw_array(run["netlist"].read_text(), sigma, run["seed"])
+        capacitors = array_capacitors(drawn)
+    except ValueError as problem:
+        fail(f"cells of the run: {problem}")
+    netlist = run["dir"] / "cells_drawn.spice"
+    netlist.write_text(drawn)
 
     # ngspice lowers the case of the d_cosim path and leaves $root unexpanded, so a link of that name leads home
     built = ROOT / "build" / "rtl" / "eskar_ctrl.vvp"
@@ -59,52 +48,14 @@ def write_deck(run, sigma, top_rst_delay):
         link.unlink()
     link.symlink_to(ROOT)
 
-    # the kit's models are loaded through its .spiceinit
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (run["dir"] / ".spiceinit").write_text(init.read_text())
-
-    period = 1 / run["fclk"]
-    stop = (5 + 104 + 5) * period
-    # each value after the kit's corner and mismatch scales, read in the run that calibrates
-    prints = "\n".join(f"print {probe}" for probe, _, _ in capacitors)
-    cells = "\n".join(f".include {ROOT / 'spice' / name}.spice" for name in ["sampler", "driver", "comparator", "eskar_core"])
-    deck = f"""eskar calibrate bench
-.include {run['header']}
-.include cdac_drawn.spice
-{cells}
-.include {ROOT / 'benches' / 'controller.spice'}
-.include {ROOT / 'benches' / 'harness.spice'}
-.param trst={{4.5/fclk}}
-.param top_rst_delay={top_rst_delay}
-vip vip_src 0 {{vcm}}
-vin vin_src 0 {{vcm}}
-.control
-set num_threads=1
-set xtrtol=7
-save v(xdut.top_p) v(xdut.top_n) v(top_rst)
-tran 0.5n {stop:.6e} uic
-wrdata calibrate.dat v(xdut.top_p)-v(xdut.top_n) v(top_rst)
-{prints}
-.endc
-.end
-"""
-    (run["dir"] / "calibrate.sp").write_text(deck)
-    return capacitors
-
-
-def simulate(run):
-    log = run["dir"] / "ngspice.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log, "w") as handle:
-        status = subprocess.run(
-            ["ngspice", "-b", "calibrate.sp"], cwd=run["dir"], stdout=handle, stderr=subprocess.STDOUT, env=environment
-        )
-    text = log.read_text()
-    if status.returncode != 0:
-        fail(f"ngspice exited with {status.returncode}, see {log}")
-    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        fail(f"ngspice reported an error, see {log}")
-    return text
+    stop = (5 + 104 + 5) / run["fclk"]
+    replace = {
+        "$TOP_RST_DELAY": f"{top_rst_delay}",
+        "$STOP": f"{stop:.6e}",
+        "$PRINTS": "\n".join(f"print {probe}" for probe, _, _ in capacitors),
+    }
+    deck = blockrun.write_deck(ROOT / "benches" / "calibrate.sp", run, "calibrate", netlist=netlist, replace=replace)
+    return deck, capacitors
 
 
 def controller_results(text):
@@ -165,11 +116,14 @@ def expected_codes(time, difference, releases, period):
 
 
 def main():
-    run = environment()
     sigma = float(os.environ.get("ESKAR_DRAW_SIGMA", "0.01"))
     top_rst_delay = float(os.environ.get("ESKAR_TOP_RST_DELAY", "0"))
-    capacitors = write_deck(run, sigma, top_rst_delay)
-    text = simulate(run)
+    try:
+        run = blockrun.signoff_run()
+        deck, capacitors = write_deck(run, sigma, top_rst_delay)
+        text = blockrun.simulate(run, deck)
+    except blockrun.BlockRunError as problem:
+        fail(str(problem))
     try:
         values = printed_values(text, [probe for probe, _, _ in capacitors])
         weights = bit_weights(net_capacitances(capacitors, values))

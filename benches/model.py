@@ -2,7 +2,6 @@
 then the model calibrates and converts a coherent sine and a ramp."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,9 +11,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from eskar import model  # noqa: E402
 from eskar.blockrun import BlockRunError, figures, signoff_run, simulate, write_deck  # noqa: E402
+from eskar.calibration import missing_code_gap  # noqa: E402
 from eskar.capacitance import net_capacitances  # noqa: E402
 from eskar.metrics import ramp, read_codes, sine  # noqa: E402
-from eskar.mismatch import draw_units  # noqa: E402
+from eskar.mismatch import draw_array  # noqa: E402
 import model_sampler  # noqa: E402
 
 SAMPLES = 4096
@@ -35,16 +35,16 @@ def fail(message):
 
 def drawn_values(text, capacitors, values, seed, sigma=0.01):
     """The same values with a unit draw added to every MIM unit of the array, 1% unless stated."""
-    array = re.search(r"^\.subckt cdac\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not array:
-        fail("the cells' netlist holds no cdac")
-    _, draws = draw_units(array.group(0), sigma, seed)
+    try:
+        _, draws = draw_array(text, sigma, seed)
+    except ValueError as problem:
+        fail(str(problem))
+    draws = {name.lower(): draw for name, draw in draws.items()}
     scaled = dict(values)
     for probe, _, _ in capacitors:
         instance = probe.split(".")[-2]
-        for name, draw in draws.items():
-            if name.lower() == instance:
-                scaled[probe] = values[probe] * (1 + draw)
+        if instance in draws:
+            scaled[probe] = values[probe] * (1 + draws[instance])
     return scaled
 
 
@@ -108,7 +108,7 @@ def main():
     try:
         codes, calibration = convert(vvp, run, run["dir"] / "model.par", "sine", seed, tone)
         drawn_codes, drawn_calibration = convert(vvp, run, run["dir"] / "model_1pct.par", "sine_1pct", seed, tone)
-        ramp_codes, _ = convert(
+        ramp_codes, ramp_calibration = convert(
             vvp, run, run["dir"] / "model.par", "ramp", seed,
             {"ramp": None, "samples": RAMP_SAMPLES, "amplitude": RAMP_END}, quiet=True,
         )
@@ -136,6 +136,14 @@ def main():
     print(f"dnl_worst_lsb = {linearity['dnl_lsb']:+.3f}")
     print(f"inl_worst_lsb = {linearity['inl_lsb']:+.3f}")
     print(f"dnl_lsb = {abs(linearity['dnl_lsb']):.3f}")
+    # a gap g in the rounded correction skips a code at a fraction g of the rounding's positions
+    if linearity["dnl_lsb"] <= -1:
+        found = missing_code_gap(ramp_calibration["d_cal"], linearity["dnl_code"])
+        if found:
+            raw, bit, gap = found
+            print(f"missing code {linearity['dnl_code']}: raw {raw} to {raw + 1}, bit {bit}, correction gap {gap:+.4f} LSB")
+        else:
+            print(f"missing code {linearity['dnl_code']}: no corrected transition skips it")
     print(f"inl_lsb = {abs(linearity['inl_lsb']):.3f}")
 
     count = int(os.environ.get("ESKAR_MODEL_SWEEP", "0"))

@@ -1,7 +1,6 @@
 """Sampler delay bench: the tracking delay tau(x) that the real-number model applies at each input level."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -84,7 +83,6 @@ def measure(run):
     period = 1 / run["fclk"]
     stop = windows[-1][2] + period
     replace = {
-        "$PDK_ROOT": os.environ["PDK_ROOT"],
         "$FIRST": str(FIRST_EDGE),
         "$STOP": f"{stop:.6e}",
         "$VIP": input_points(run, windows, +1),

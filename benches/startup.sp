@@ -1,5 +1,4 @@
 eskar startup bench: booster from power-up with the controller held in reset
-.include $ROOT/spice/eskar_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options klu
 
@@ -22,23 +21,25 @@ rin vcm vin {rsource}
 vclk clk_src 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {0.5*tper-tedge} {tper})
 rclk clk_src clk 50
 
-* reset as the controller holds it: top_rst high, track and every up and dn low
+* reset as the controller holds it: top_rst high, track low
 vzero zero 0 0
 xbtr track zero vddd 0 sg13g2_buf_1
 xbrst top_rst vddd vddd 0 sg13g2_buf_1
-xbz lo zero vddd 0 sg13g2_buf_1
 
-xdut vip vin vrefp vrefn vcm clk track top_rst
-+ lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo
-+ cmp cmpb vdd 0 eskar_core
+* the sampler with the array on its switches; the drivers and the comparator load neither vb nor tg
+xsam vip vin clk track top_rst holdb
++ bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
++ top_p top_n mid_p mid_n vcm vdd 0 sampler
+xarray top_p mid_p top_n mid_n
++ bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
++ bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 0 cdac
 
 .control
 set num_threads=1
-save v(xdut.xsampler.vb) v(xdut.xsampler.tg)
+save v(xsam.vb) v(xsam.tg)
 tran 50p 370n uic
-let vb = v(xdut.xsampler.vb)
-let tg = v(xdut.xsampler.tg)
+let vb = v(xsam.vb)
+let tg = v(xsam.tg)
 wrdata startup.dat vb tg
 
 * final levels over the last two periods, then the last time each left its 2% band

@@ -39,7 +39,7 @@ xbup up_m5 up_in vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
 * the post script maps the sampler's ports to nets of the same name here, and vss to ground
-xsam vip vin clk track top_rst hold
+xsam vip vin clk track top_rst holdb
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
 + top_p top_n mid_p mid_n vcm vdd 0 sampler
 
@@ -47,19 +47,17 @@ xsam vip vin clk track top_rst hold
 xarray top_p mid_p top_n mid_n
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 0 cdac
-xhold_n holdb hold 0 0 sg13_lv_nmos w=1u l=0.13u
-xhold_p holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdrv0 lo lo 0 bl_p1 bl_n1 vrefp vrefn vcm vdd 0 driver units=1
-xdrv1 lo lo 0 bl_p2 bl_n2 vrefp vrefn vcm vdd 0 driver units=2
-xdrv2 lo lo 0 bl_p3 bl_n3 vrefp vrefn vcm vdd 0 driver units=4
-xdrv3 lo lo 0 bl_p4 bl_n4 vrefp vrefn vcm vdd 0 driver units=8
-xdrv4 lo lo 0 bl_p5 bl_n5 vrefp vrefn vcm vdd 0 driver units=16
-xdrv5 lo lo holdb bp_p0 bp_n0 vrefp vrefn vcm vdd 0 driver units=1
-xdrv6 lo lo holdb bp_p1 bp_n1 vrefp vrefn vcm vdd 0 driver units=1
-xdrv7 lo lo holdb bp_p2 bp_n2 vrefp vrefn vcm vdd 0 driver units=2
-xdrv8 lo lo holdb bp_p3 bp_n3 vrefp vrefn vcm vdd 0 driver units=4
-xdrv9 lo lo holdb bp_p4 bp_n4 vrefp vrefn vcm vdd 0 driver units=8
-xdrv10 up_m5 lo holdb bp_p5 bp_n5 vrefp vrefn vcm vdd 0 driver units=16
+xdrv0 lo lo 0 bl_p1 bl_n1 vrefp vrefn vcm vdd 0 driver_u1
+xdrv1 lo lo 0 bl_p2 bl_n2 vrefp vrefn vcm vdd 0 driver_u2
+xdrv2 lo lo 0 bl_p3 bl_n3 vrefp vrefn vcm vdd 0 driver_u4
+xdrv3 lo lo 0 bl_p4 bl_n4 vrefp vrefn vcm vdd 0 driver_u8
+xdrv4 lo lo 0 bl_p5 bl_n5 vrefp vrefn vcm vdd 0 driver_u16
+xdrv5 lo lo holdb bp_p0 bp_n0 vrefp vrefn vcm vdd 0 driver_u1
+xdrv6 lo lo holdb bp_p1 bp_n1 vrefp vrefn vcm vdd 0 driver_u1
+xdrv7 lo lo holdb bp_p2 bp_n2 vrefp vrefn vcm vdd 0 driver_u2
+xdrv8 lo lo holdb bp_p3 bp_n3 vrefp vrefn vcm vdd 0 driver_u4
+xdrv9 lo lo holdb bp_p4 bp_n4 vrefp vrefn vcm vdd 0 driver_u8
+xdrv10 up_m5 lo holdb bp_p5 bp_n5 vrefp vrefn vcm vdd 0 driver_u16
 xcomp top_p top_n clk cmp cmpb vdd 0 comparator
 
 .control

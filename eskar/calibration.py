@@ -34,3 +34,39 @@ def worst_code_error(measured, expected):
     if set(measured) != set(expected) or not measured:
         raise ValueError(f"capacitors differ: {sorted(measured)} against {sorted(expected)}")
     return max(abs(float(measured[name]) - float(expected[name])) for name in measured)
+
+
+CORRECTED_BITS = (9, 8, 7, 6)   # raw bits of M5, M4, M3 and M2
+
+
+def correction(raw, d_cal):
+    """The controller's correction of a raw code, in 1/32 LSB.
+
+    d_cal holds D_cal of M5 to M2 in half-LSB codes with four fractional bits,
+    added for a bit decided 1 and subtracted for a bit decided 0.
+    """
+    steps = [int(round(16 * value)) for value in d_cal]
+    if len(steps) != len(CORRECTED_BITS):
+        raise ValueError("d_cal must hold four values, M5 to M2")
+    return sum(step if raw >> bit & 1 else -step for bit, step in zip(CORRECTED_BITS, steps))
+
+
+def corrected_code(raw, d_cal):
+    """The output code of a raw code, rounded once and saturated as the controller does."""
+    base = (raw & ~1) + ((correction(raw, d_cal) + 16) >> 5)
+    return min(max(base + (raw & 1), 0), 1023)
+
+
+def missing_code_gap(d_cal, code):
+    """The raw transition that skips an output code, and the gap of the correction there.
+
+    Returns (raw code below the transition, highest raw bit that flips, gap in LSB)
+    or None when no transition of the corrected transfer skips the code.
+    """
+    for raw in range(1023):
+        low, high = corrected_code(raw, d_cal), corrected_code(raw + 1, d_cal)
+        if low < code < high:
+            bit = (raw ^ (raw + 1)).bit_length() - 1
+            gap = (correction(raw + 1, d_cal) - correction(raw, d_cal)) / 32
+            return raw, bit, gap
+    return None

@@ -56,3 +56,12 @@ def draw_units(text, sigma, seed):
         lines[index] = f"{name} {plus} {minus} cap_cmim w={width * scale:.6e} l={length * scale:.6e}"
         draws[name] = draw
     return "\n".join(lines) + "\n", draws
+
+
+def draw_array(text, sigma, seed, name="cdac"):
+    """draw_units on one subcircuit of a netlist of several cells, the rest left as it is."""
+    block = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not block:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    drawn, draws = draw_units(block.group(0), sigma, seed)
+    return text[: block.start()] + drawn.rstrip("\n") + text[block.end():], draws

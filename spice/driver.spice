@@ -61,3 +61,24 @@ xnc_n bn ec vcm vss sg13_lv_nmos w={0.5u*units} l=0.35u
 xnc_p bn ecb vcm vdd sg13_lv_pmos w={0.6u*units} l=0.25u
 
 .ends driver
+
+* the five drawn sizes
+.subckt driver_u1 up dn off bp bn vrefp vrefn vcm vdd vss
+xdriver up dn off bp bn vrefp vrefn vcm vdd vss driver units=1
+.ends driver_u1
+
+.subckt driver_u2 up dn off bp bn vrefp vrefn vcm vdd vss
+xdriver up dn off bp bn vrefp vrefn vcm vdd vss driver units=2
+.ends driver_u2
+
+.subckt driver_u4 up dn off bp bn vrefp vrefn vcm vdd vss
+xdriver up dn off bp bn vrefp vrefn vcm vdd vss driver units=4
+.ends driver_u4
+
+.subckt driver_u8 up dn off bp bn vrefp vrefn vcm vdd vss
+xdriver up dn off bp bn vrefp vrefn vcm vdd vss driver units=8
+.ends driver_u8
+
+.subckt driver_u16 up dn off bp bn vrefp vrefn vcm vdd vss
+xdriver up dn off bp bn vrefp vrefn vcm vdd vss driver units=16
+.ends driver_u16

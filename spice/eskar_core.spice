@@ -4,7 +4,7 @@
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10
 + cmp cmpb vdd vss
 
-xsampler vip vin clk track top_rst hold
+xsampler vip vin clk track top_rst holdb
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
 + top_p top_n mid_p mid_n vcm vdd vss sampler
 
@@ -12,24 +12,19 @@ xarray top_p mid_p top_n mid_n
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 vss cdac
 
-* msb drivers float while the input switches track
-* one inverter drives the six off pins, about 20 fF of gate
-xhold_n holdb hold vss vss sg13_lv_nmos w=1u l=0.13u
-xhold_p holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u
-
 * one driver a bit drives both sides, the n plate mirrored
 * positions 0 to 10 are l1 to l5 and m0 to m5
-xdrv0 up0 dn0 vss bl_p1 bl_n1 vrefp vrefn vcm vdd vss driver units=1
-xdrv1 up1 dn1 vss bl_p2 bl_n2 vrefp vrefn vcm vdd vss driver units=2
-xdrv2 up2 dn2 vss bl_p3 bl_n3 vrefp vrefn vcm vdd vss driver units=4
-xdrv3 up3 dn3 vss bl_p4 bl_n4 vrefp vrefn vcm vdd vss driver units=8
-xdrv4 up4 dn4 vss bl_p5 bl_n5 vrefp vrefn vcm vdd vss driver units=16
-xdrv5 up5 dn5 holdb bp_p0 bp_n0 vrefp vrefn vcm vdd vss driver units=1
-xdrv6 up6 dn6 holdb bp_p1 bp_n1 vrefp vrefn vcm vdd vss driver units=1
-xdrv7 up7 dn7 holdb bp_p2 bp_n2 vrefp vrefn vcm vdd vss driver units=2
-xdrv8 up8 dn8 holdb bp_p3 bp_n3 vrefp vrefn vcm vdd vss driver units=4
-xdrv9 up9 dn9 holdb bp_p4 bp_n4 vrefp vrefn vcm vdd vss driver units=8
-xdrv10 up10 dn10 holdb bp_p5 bp_n5 vrefp vrefn vcm vdd vss driver units=16
+xdrv0 up0 dn0 vss bl_p1 bl_n1 vrefp vrefn vcm vdd vss driver_u1
+xdrv1 up1 dn1 vss bl_p2 bl_n2 vrefp vrefn vcm vdd vss driver_u2
+xdrv2 up2 dn2 vss bl_p3 bl_n3 vrefp vrefn vcm vdd vss driver_u4
+xdrv3 up3 dn3 vss bl_p4 bl_n4 vrefp vrefn vcm vdd vss driver_u8
+xdrv4 up4 dn4 vss bl_p5 bl_n5 vrefp vrefn vcm vdd vss driver_u16
+xdrv5 up5 dn5 holdb bp_p0 bp_n0 vrefp vrefn vcm vdd vss driver_u1
+xdrv6 up6 dn6 holdb bp_p1 bp_n1 vrefp vrefn vcm vdd vss driver_u1
+xdrv7 up7 dn7 holdb bp_p2 bp_n2 vrefp vrefn vcm vdd vss driver_u2
+xdrv8 up8 dn8 holdb bp_p3 bp_n3 vrefp vrefn vcm vdd vss driver_u4
+xdrv9 up9 dn9 holdb bp_p4 bp_n4 vrefp vrefn vcm vdd vss driver_u8
+xdrv10 up10 dn10 holdb bp_p5 bp_n5 vrefp vrefn vcm vdd vss driver_u16
 
 xcomp top_p top_n clk cmp cmpb vdd vss comparator
 

@@ -1,5 +1,5 @@
 * sampler
-.subckt sampler vip vin clk track top_rst hold bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4
+.subckt sampler vip vin clk track top_rst holdb bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4
 + bp_n5 top_p top_n mid_p mid_n vcm vdd vss
 
 * clock phases for the booster
@@ -60,6 +60,11 @@ xh1n hold t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xh2n hold t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xb1n busy hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xb1p busy hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* off for the msb drivers, which float while the input switches track
+* one inverter drives the six off pins, about 20 fF of gate
+xhold_n holdb hold vss vss sg13_lv_nmos w=1u l=0.13u
+xhold_p holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * bootstrap enable = t1 and t2
 xe1p bsb t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from eskar.mismatch import draw_units, spice_number, unit_lines
+from eskar.mismatch import draw_array, draw_units, spice_number, unit_lines
 
 ARRAY = "\n".join(
     [".subckt cdac top bot vss"]
@@ -61,3 +61,17 @@ def test_other_lines_are_kept():
 def test_missing_or_garbled_units_fail(netlist):
     with pytest.raises(ValueError):
         draw_units(netlist, 0.01, seed=1)
+
+
+def test_only_the_array_is_drawn():
+    other = ".subckt comparator a b vss\nxpole a vss cap_cmim w=2u l=2u\n.ends comparator\n"
+    text, draws = draw_array(other + ARRAY + "\n" + other, 0.01, seed=7)
+    assert text.count("xpole a vss cap_cmim w=2u l=2u") == 2
+    alone, alone_draws = draw_units(ARRAY, 0.01, seed=7)
+    assert draws == alone_draws
+    assert alone.strip() in text
+
+
+def test_a_netlist_without_the_array_fails():
+    with pytest.raises(ValueError):
+        draw_array(".subckt comparator a vss\nxpole a vss cap_cmim w=2u l=2u\n.ends\n", 0.01, seed=1)
