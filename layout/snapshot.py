@@ -4,7 +4,7 @@ import sys
 import pya
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SHOWN = {"30/0", "50/0", "67/0", "36/0", "126/0", "125/0"}
+SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "36/0", "126/0", "125/0"}
 
 
 def snapshot(gds, png, width=1000):
