@@ -139,13 +139,15 @@ def tap(drawing, kind, x, y):
     drawing.via("Metal1", "Metal2", x, y)
 
 
-# The input pair is one row of 50 fingers of 2 um. Units of two fingers around a drain
+# The input pair is one row of 42 fingers of 2 um. Units of two fingers around a drain
 # go in the order ABBA, and the dummy finger at each end has its gate on the tail node.
-PAIR_FINGERS = 50
+# The inn bar lies 1.8 um below the inp bar that its stubs cross, because the coupling
+# between the two inputs counts twice in a differential step.
+PAIR_FINGERS = 42
 PAIR_PITCH = 0.68
-PAIR_LEFT = -17.15
+PAIR_LEFT = -0.15 - PAIR_FINGERS * PAIR_PITCH / 2
 INP_BAR = -1.0
-INN_BAR = -2.0
+INN_BAR = -2.8
 PRE_X_P_BAR = 2.35
 PRE_X_N_BAR = 2.8
 TAIL_BAR = 3.25
@@ -156,7 +158,7 @@ def pair_column(k):
 
 
 def draw_pair(drawing):
-    pair = kit.device(drawing.layout, "nmos", w="100u", l="0.3u", ng=PAIR_FINGERS)
+    pair = kit.device(drawing.layout, "nmos", w=f"{2 * PAIR_FINGERS}u", l="0.3u", ng=PAIR_FINGERS)
     kit.place(drawing.top, pair, PAIR_LEFT, 0)
     units = PAIR_FINGERS // 2 - 1
     first = {}
@@ -204,7 +206,7 @@ def draw_preamp(drawing):
     # neutralization capacitors below the pair, their top plates on the inputs
     for sign, net, bar, cross in ((-1, "inp", INP_BAR, -9.2), (1, "inn", INN_BAR, -10.0)):
         x = 6.0 * sign
-        mim(drawing, 4.05, x, -6.0)
+        mim(drawing, 4.14, x, -6.0)
         drawing.stack("Metal2", "TopMetal1", x, bar)
         drawing.box("topmetal1", x - 0.82, -4.5, x + 0.82, bar)
         drawing.label("topmetal1", net, x, -6.0)

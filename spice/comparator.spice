@@ -30,10 +30,13 @@ xpre_tail pre_tail bias vss vss sg13_lv_nmos w=40u l=1u ng=20
 * a latch pair on the top plates drew about 30 fC from them at each strobe, and the unequal driver resistances
 * behind the plates turned that kick into an offset of up to 10 mV that followed the dac state. this pair is
 * static, so its charge never switches, and the cascodes keep the latch kick on pre_p and pre_n off the plates.
-* offset: 3.9 mV um / sqrt(48 um x 0.3 um) is 1.0 mV a device and 1.5 mV for the pair. the 2 nm length
+* offset: 3.9 mV um / sqrt(40 um x 0.3 um) is 1.1 mV a device and 1.6 mV for the pair. the 2 nm length
 * mismatch does not shrink with width, so the channel is longer than minimum.
-xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=48u l=0.3u ng=24
-xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=48u l=0.3u ng=24
+* the pair is 40u and not 48u. the extracted netlist gives each finger as a transistor of its own, and the
+* model divides the gate fringe capacitance (cfrw) by ng, so the drawn 48u pair put 11 fF more on each
+* input than this schematic at fast.
+xpre_in_p pre_x_n inp pre_tail vss sg13_lv_nmos w=40u l=0.3u ng=20
+xpre_in_n pre_x_p inn pre_tail vss sg13_lv_nmos w=40u l=0.3u ng=20
 * the cascode threshold mismatch reaches the input through the pair's drain conductance, about 1 mV at
 * 2u/0.13u, so they are twice as wide. they stay short, because at 0.4 um the lower threshold left them
 * too little drain voltage at fast, and the input capacitance rose to 43 fF.
@@ -53,19 +56,20 @@ xpre_pole_p pre_n vss cap_cmim w=2u l=2u
 xpre_pole_n pre_p vss cap_cmim w=2u l=2u
 
 * input capacitance neutralization
-* pre_p follows inp with the preamplifier gain a, so each cross capacitor takes (a - 1) x 25 fF off the
-* 97 to 160 fF that the pair puts on a top plate, which leaves -6 to 17 fF. the loop through the top node
-* has a gain of a x 25 fF over its 340 to 420 fF, at most 0.5, so it is stable.
+* pre_p follows inp with the preamplifier gain a, so each cross capacitor takes (a - 1) x 26 fF off the
+* 107 to 137 fF that the drawn pair and its wires put on a top plate, which leaves -7 to 11 fF. the loop
+* through the top node has a gain of a x 26 fF over its 340 to 420 fF, 0.49 at the gain of 6.3 at fast,
+* so it is stable. the capacitor is no larger because that loop gain must stay below 0.5.
 * an msb step at fast steers the whole tail into one load and pulls that output to 0.39 V. its slow creep back
-* then reaches the top plate through the cross capacitor and sets msb settling there, 2.5 ns where
+* then reaches the top plate through the cross capacitor and sets msb settling there, 2.7 ns where
 * 21 fF on a 40u/0.25u pair gave 1.7 ns.
-xneutral_p inp pre_p cap_cmim w=4.05u l=4.05u
-xneutral_n inn pre_n cap_cmim w=4.05u l=4.05u
+xneutral_p inp pre_p cap_cmim w=4.14u l=4.14u
+xneutral_n inn pre_n cap_cmim w=4.14u l=4.14u
 
 * strongarm latch
 * the tail keeps its former size, so the strobe buffer load and delay stay the same
 xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-* a small pair kicks pre_p and pre_n less, and its 3.8 mV offset is divided by the preamplifier gain of 4.4 to 6.6
+* a small pair kicks pre_p and pre_n less, and its 3.8 mV offset is divided by the preamplifier gain of 4.3 to 6.3
 xinput_p int_p pre_p tail vss sg13_lv_nmos w=8u l=0.26u ng=4
 xinput_n int_n pre_n tail vss sg13_lv_nmos w=8u l=0.26u ng=4
 * long channels for matching, since regeneration has time to spare
