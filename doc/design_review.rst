@@ -239,7 +239,8 @@ the row says schematic.
        and the comparator's input took 85 to 120 fF of it.
      - high
      - A smaller comparator input pair whose input capacitance is cancelled
-       by cross capacitors to the preamplifier outputs, 11 to 16 fF a pin.
+       by cross capacitors to the preamplifier outputs, 11 to 16 fF a pin in
+       the schematic and 10.8 fF at fast once drawn.
        ``sampled`` prints ``top_node_ff`` and ``noise_cap_ff``.
      - One L1 code is 0.50 to 0.53 mV at the top plates, against 0.41 to
        0.46 mV before, so the plates keep 0.906, 0.874 and 0.848 of the
@@ -303,6 +304,71 @@ the row says schematic.
        from power-up, and ``startup`` watches the top gate as well.
      - ``startup``: the top gate settles in 6, 10 and 6 cycles at tt, slow
        and fast (block runs of 2026-12-21).
+
+Third review
+------------
+
+Once the specification was met, the landed design was read again, and the
+steps that draw the remaining blocks, add power modes and assemble the macro
+were reviewed by one reviewer who had no part in them. The rows below are
+the ones that the drawing of the comparator, sampler and drivers covers.
+The others (V3, V4 and B1 to B5) belong to the power modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The stretch rows (SNDR 58 dB and DNL 0.5 LSB on the model) are
+       missed, and signoff prints them, but the pending list did not hold
+       them.
+     - low
+     - Each stands in ``signoff/pending`` under a project key
+       (``stretch_model_sndr``, ``stretch_model_dnl``) with its figures and
+       cause.
+     - ``signoff/pending``, printed by CI.
+   * - V2
+     - DNL is 1.0 LSB, a missing code, in every sample. The correction is
+       digital and rounded once, so a raw gap g at a major transition
+       skips a code at a fraction g of the rounding's positions and widens
+       the code to 1 + g at the others. No calibration of the weights
+       removes it without redundancy in the array, which the frame of ten
+       bit cycles leaves no room for.
+     - medium
+     - Recorded as the cause of the missed stretch row.
+     - The model bench finds the raw transition that skips the worst code
+       and prints the correction's gap there. In the runs of 2026-12-21 at
+       tt with two samples (``signoff sim`` of the model bench, schematic
+       sampler, drivers and comparator around the extracted array), code
+       128 was skipped at the M3 transition (raw 127 to 128) with a gap of
+       +0.500 LSB, and code 192 at an M2 transition (raw 191 to 192) with a
+       gap of +0.125 LSB. The nominal run had no missing code (DNL 0.42
+       LSB).
+   * - B6
+     - The inverter that drives the MSB drivers' ``off`` pins sat in
+       ``eskar_core``, in none of the drawn blocks, so the assembled macro
+       could not match in one LVS.
+     - low
+     - The inverter is in the sampler, which outputs ``holdb``.
+       ``eskar_core`` holds wires only.
+     - The sampler's LVS in ``signoff/sampler.toml``. The macro's LVS
+       comes with the assembly step.
+   * - B7
+     - The array's top buses leave at its bottom edge and its ``mid`` buses
+       and bottom-plate pins at its top, while one gate net drives the top
+       and ``mid`` switches, so one of these nets must cross about 50 um of
+       array in the assembly.
+     - low
+     - The top-gate row and the ``mid`` rule are to be held on the
+       assembled extraction.
+     - Belongs to the assembly step, not yet built. The blocks are drawn
+       and checked alone so far, so neither row runs on an assembled
+       extraction yet.
 
 Crossings
 ---------

@@ -353,6 +353,52 @@ Mid coupling bench refused
    unless it says why. The bench states ``no_corners``, because plain
    extracted capacitors do not change with the corner.
 
+Comparator layout
+-----------------
+
+Wrong decision at -1 mV after the first extraction
+   In the first drawn comparator the strobe line ran beside the crossing
+   line of ``reset_b`` only (2.1 fF against 0.55 fF on ``set_b``), and the
+   tail's strobe riser ran 0.5 um from the ``pre_n`` riser, so the latch
+   decided a -1 mV input wrongly at tt and slow. The tail's riser now runs
+   on the axis between ``pre_p`` and ``pre_n``, a vss line parts the strobe
+   from the latch lines, and ``set_b`` and ``reset_b`` run at the same
+   spacing to their neighbours.
+
+Floating shield carried the strobe into one latch node
+   The shield line was first left unconnected. LVS passed, since it holds
+   no device, but it coupled the strobe edge into ``reset_b`` alone (1.8 fF
+   against 0.13 fF) and the latch still decided wrongly at tt. The line is
+   now tied to the vss columns.
+
+Fault copy failed DRC
+   With the 2.3 um load of the planted preamplifier fault, the load's end
+   left an isolated Metal1 pad at the output column (M1.d), so the fault
+   would have been caught by DRC, not by the noise row. A via at the
+   resistor's end and a Metal2 link to the column now serve both lengths.
+
+Drawn inputs cut the plates' share of the signal to 0.81
+   With the first drawn comparator the top plates kept only 0.811 to 0.833
+   of the signal at fast (comp_offset's attenuation, 20 samples), against
+   0.876 to 0.892 with the schematic comparator and the 0.87 target. An
+   ``.ac`` run at fast gave 39.9 fF a pin on the extracted inputs against
+   16.8 fF in the schematic. Wiring took 12.3 fF of it, mostly the two
+   31 um Metal2 gate bars of the pair. The other 10.8 fF came from the
+   extraction itself: each of the 48 fingers is written as a transistor of
+   its own with ng = 1, and the kit's model divides the gate fringe
+   capacitance by ng, so 24 separate fingers carry about 24 times the
+   fringe of one 24-finger device. Three attempts followed, each built on
+   the one before. A 40 um pair (20 fingers a side) gave 17.3 fF and 0.863
+   to 0.879, still short. Cross capacitors of 4.14 um instead of 4.05 um,
+   the largest that keeps the loop gain through the top node below 0.5,
+   gave 12.0 fF and 0.874 to 0.896. Moving the ``inn`` gate bar 0.8 um
+   further from the ``inp`` bar cut their coupling from 2.10 to 1.48 fF
+   and gave 10.8 fF and 0.877 to 0.899 at fast, with 0.920 to 0.939 at tt
+   and 0.883 to 0.901 at slow, which is kept. The two inputs now carry
+   8.8 and 9.9 fF of wiring, because the bars are no longer at the same
+   distance from their neighbours. The runs are ``signoff sim`` block runs
+   of 2026-12-21.
+
 Controller and co-simulation
 ----------------------------
 
