@@ -17,9 +17,13 @@ TEMPLATE = ROOT / "benches" / "model_sampler.sp"
 # differential levels in the order of the run, each once rising and once falling
 LEVELS = (0.55, -0.2, -0.55, 0.2)
 
-# By edge 6 the booster at slow has reached the level at which tracking every other cycle holds it, so
-# two warm-up windows at the first level leave a drift of a few ps at most, which the repeat check reads.
-FIRST_EDGE = 6
+# The drawn booster settles within 15 cycles at slow (startup), so from edge 16 on two warm-up windows at
+# the first level leave a drift of a few ps at most, which the repeat check reads.
+FIRST_EDGE = 16
+# A window is a tracking cycle, a hold cycle and two idle cycles. With a tracking cycle in every other
+# cycle the drawn booster fell to 1.38 V at slow, the bootstrap charged too little and the held samples
+# lost up to half the input.
+WINDOW_CYCLES = 4
 WARM_UP = 2
 START = 25e-9
 
@@ -49,10 +53,9 @@ def input_slope(run):
     return 2 * math.pi * frequency * amplitude
 
 
-# Tracking every other cycle holds the booster below its level in conversion (1.50 V against 1.64 V at
-# slow), so the top plates let go earlier than in 12-cycle frames, by about 110 ps at slow and 16 ps at
-# tt. The change of the delay with level stays within 3 ps of such frames, and that change is what the
-# model takes from this bench.
+# Tracking every fourth cycle still holds the booster below its level in conversion, so the top plates
+# let go a little earlier than in 12-cycle frames. The change of the delay with level is what the model
+# takes from this bench.
 def schedule(run):
     """Level, slope and crossing instant of every window, the warm-up windows first."""
     slope = input_slope(run)
@@ -61,7 +64,7 @@ def schedule(run):
         windows += [(level, slope), (level, -slope)]
     period = 1 / run["fclk"]
     return [
-        (level, window_slope, START + (FIRST_EDGE + 2 * index + 1) * period + run["tctrl"] + LEAD)
+        (level, window_slope, START + (FIRST_EDGE + WINDOW_CYCLES * index + 1) * period + run["tctrl"] + LEAD)
         for index, (level, window_slope) in enumerate(windows)
     ]
 
@@ -84,6 +87,7 @@ def measure(run):
     stop = windows[-1][2] + period
     replace = {
         "$FIRST": str(FIRST_EDGE),
+        "$WINDOW": str(WINDOW_CYCLES),
         "$STOP": f"{stop:.6e}",
         "$VIP": input_points(run, windows, +1),
         "$VIN": input_points(run, windows, -1),

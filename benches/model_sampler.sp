@@ -29,9 +29,9 @@ $VIN)
 rip vip_src vip {rsource}
 rin vin_src vin {rsource}
 
-* a tracking cycle then a hold cycle, from edge $FIRST on
+* one tracking cycle every $WINDOW cycles, from edge $FIRST on
 * top_rst is held from power-up, as in reset, and released as the first tracking cycle starts
-vtr track_in 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper-tedge} {2*tper})
+vtr track_in 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper-tedge} {$WINDOW*tper})
 vtrst trst_in 0 pwl(0 0 20n {vdd} {tfirst} {vdd} {tfirst+tedge} 0)
 vzero zero 0 0
 xbtr track track_in vddd 0 sg13g2_buf_1

@@ -632,6 +632,55 @@ plates.
 .. image:: cdac_layout.png
    :width: 100%
 
+Comparator, sampler and drivers
+-------------------------------
+
+The other three blocks are drawn by one klayout.db script each from the
+kit's PCells (sg13_lv transistors, cap_cmim, rppd, rhigh and the taps). Each
+passes the kit's DRC and matches its schematic in LVS in a configuration
+of its own, which also holds one locked row on the extracted block alone.
+signoff/eskar.toml gives every block its layout, so every bench simulates
+the whole core extracted (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 12 50
+
+   * - Block
+     - Script and configuration
+     - Area (um\ :sup:`2`)
+     - Matching
+   * - comparator
+     - layout/comparator.py, signoff/comparator.toml
+     - 3093.2
+     - input pair of 40 fingers of 2 um in the order ABBA with a dummy
+       finger at each end, both halves mirrored about the pair's axis,
+       inputs on short Metal2 bars to TopMetal1 pins
+   * - sampler
+     - layout/sampler.py, signoff/sampler.toml
+     - 11282
+     - the two bootstraps mirrored about one axis, input switches in the
+       order of the array's pins on one gate bar a side, the boosted nets
+       in their own n-wells
+   * - driver_u1 to driver_u16
+     - layout/driver.py, signoff/driver.toml
+     - 1016.7 each
+     - one footprint for the five sizes, the two plates' banks alike on
+       either side of the shared decode
+
+The five driver sizes share one footprint, so the small ones are mostly
+empty. With the array, the blocks add up to about 0.030 mm\ :sup:`2`
+before they are assembled.
+
+.. image:: comparator_layout.png
+   :width: 60%
+
+.. image:: sampler_layout.png
+   :width: 100%
+
+.. image:: driver_layout.png
+   :width: 100%
+
 Verification
 ------------
 

@@ -399,6 +399,90 @@ Drawn inputs cut the plates' share of the signal to 0.81
    distance from their neighbours. The runs are ``signoff sim`` block runs
    of 2026-12-21.
 
+Sampler layout
+--------------
+
+Booster reached 0.88 V at slow
+   The first LVS-clean sampler failed tracking at tt and slow, because the
+   boosted level reached only 0.88 V at slow against 1.61 V in the
+   schematic. The restore pump's nets ``qa`` and ``qb`` carried about 17 fF
+   of wire against a pump capacitor of about 14 fF, and ``pa`` and ``pb``
+   coupled to each other. Shorter plate risers, tracks ranked by their
+   load and the booster's MIMs placed under it mended it.
+
+Charging gate net across the block
+   ``cg`` first ran 180 um across the block (38 fF), so the bootstrap
+   capacitors charged to only 0.88 V. The drivers that both bootstraps
+   share now sit between them.
+
+Boosted gate nets cut the input switches' drive
+   With about 20 fF of wire on ``gp`` the sample stayed about 1.5 LSB from
+   its steady state at the end of tracking. The input switches now share
+   one poly gate bar a side, and the bootstrap's PMOS on ``py4`` sits in a
+   small well of its own inside the NMOS row, which leaves 11.8 fF on
+   ``gp`` and ``gn``. Tracking at slow is 7.62 ns with every block drawn
+   (run of 2026-12-21), against 2.51 ns with the schematic sampler and the
+   8.3 ns limit.
+
+Top gate rose in 2.6 ns at slow
+   The first drawn sampler's top gate reached 90% of its drive 2.6 ns after
+   its enable at slow, against 1.5 ns. The pull-up PMOS ``xt4`` and ``xt3``
+   now sit beside ``xt2``, and the top and ``mid`` switches share one gate
+   bar, which gives 0.99 ns.
+
+Top gate missed 1.5 ns at tt and fast once the sampler was drawn
+   In the clean-clone CI run of 43ea323, the first with every block drawn,
+   the top gate reached 90% of its drive 3.64 ns after track rose at tt and
+   5.39 ns at fast (0.99 ns at slow), against 0.645 and 0.515 ns with the
+   schematic sampler. The gate followed vb within 1.4 ns, but vb dipped by
+   0.24 V at fast at each track edge, against 0.12 V in the schematic,
+   and recovered only at the next pump edge. The charge came from the
+   wiring of the level shifters' nodes that swing below vb (``tpg`` 13.9 fF,
+   ``tqg`` 12.7 fF, ``cpg`` and ``cqg`` about 12 fF each), which ran on the
+   long channel tracks. With the wiring of those ten nets removed from a
+   copy of the extracted netlist, fast gave 0.61 ns. Moving the level
+   shifters' PMOS into small vb wells in the NMOS row, with their kick
+   capacitors below them and their nets on the lowest tracks, halved that
+   wiring to 43 fF and gave 1.35 ns at tt and 0.95 ns at slow, but still
+   3.81 ns at fast. The pump, divider and reservoir capacitors are now 1.47
+   times their former area, which keeps the pump's swing ratio and halves
+   the dip: 1.19, 0.78 and 0.97 ns at tt, slow and fast, with start-up at
+   15 cycles at slow and the largest device voltage 1.454 V at fast
+   (``signoff sim`` runs of 2026-12-21).
+
+Narrow-switch review patch broke the layout
+   The kit draws a 0.15 um transistor with wider contact ends, which the
+   script's gate bar crossed once the review patch narrowed the top
+   switches. The script now reads the contact positions from the PCell,
+   and the unpatched layout is unchanged.
+
+Driver layout
+-------------
+
+Plate wiring slowed MSB settling
+   The first passing drivers gave 3.87 ns of MSB settling and 3.96 ns of
+   VCM settling at slow on the schematic array, against 2.80 and 2.96 ns
+   with schematic drivers. Runs of the extracted netlist with chosen
+   capacitors removed put the cause on about 13 fF of wiring on every
+   plate output, most of it on the small drivers held at VCM, while the
+   gate nets cost about 0.2 ns. The plate tracks now run on the NMOS side
+   of the channel and the references on the PMOS side, the two plates'
+   risers stand side by side with a wider gap beside them, and the drain
+   strips stop at their riser, which leaves 5.7 fF at u1 and 9.6 fF at u16
+   and 3.38 and 3.36 ns at slow.
+
+PMOS placed in the tap rail
+   The mirrored PMOS were placed from the wrong edge of their active area
+   and landed in the n-tap rail, which failed about 120 DRC rules. They are
+   now placed from the channel side.
+
+Small pads under the minimum area
+   The Metal2 pad inside a via stack from Metal1 to Metal3 is 0.058 um2
+   against 0.144 um2, and a drain strip with its via pad on a finger
+   narrower than 0.3 um is 0.069 um2 of Metal1 against 0.09 um2. Each pad
+   now runs on 0.42 um, and a 0.29 um by 0.32 um Metal1 pad is added at
+   each such drain via.
+
 Controller and co-simulation
 ----------------------------
 
@@ -438,6 +522,15 @@ Whole-circuit transient three times slower than needed
 
 Model
 -----
+
+Sampler delay run overloaded the drawn booster
+   The model bench's sampler run tracked in every other cycle. With the
+   drawn sampler, vb fell from 1.63 to 1.38 V at slow under that load, the
+   bootstraps charged too little, and the held samples lost up to half of
+   the input, so the run stopped with a repeated window 28 ps (tt) to
+   7 ns (slow) off in the clean-clone CI run of 43ea323 and in later
+   ``signoff sim`` runs. The run now tracks once in four cycles and starts
+   at edge 16, once the booster has settled.
 
 First conversion of every record at code 0
    The model reads its inputs as a waveform and samples each side at the

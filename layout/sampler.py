@@ -58,8 +58,21 @@ MIDDLE_NMOS = [
     # charging gate driver and its clamps
     ("xc1", "cn", "busy", "vss", "0.3u", "0.13u", 1),
     ("xc2", "cg", "vdd", "cn", "1.2u", "0.13u", 1),
+    ("well", "vb", [
+        ("xc4", "cg", "vcm", "cp", "0.6u", "0.13u", 1),
+        ("xc3", "cp", "cpg", "vb", "0.3u", "0.5u", 1),
+    ]),
     ("xc17", "vdd", "vdd", "cp", "0.3u", "0.13u", 1),
     ("xc15", "vdd", "vdd", "cpg", "0.3u", "0.13u", 1),
+    # The level shifter's pmos share a well on vb in the nmos row, between its nmos
+    # and above its kick capacitors. Every node that swings below vb then stays short,
+    # because the charge that its wiring takes on each edge comes out of vb.
+    ("well", "vb", [
+        ("xc6", "csn", "vcm", "cpg", "0.6u", "0.13u", 1),
+        ("xc5", "cpg", "cqg", "vb", "0.3u", "0.13u", 1),
+        ("xc9", "cqg", "cpg", "vb", "0.3u", "0.13u", 1),
+        ("xc10", "cqn", "vcm", "cqg", "0.6u", "0.13u", 1),
+    ]),
     ("xc16", "vdd", "vdd", "cqg", "0.3u", "0.13u", 1),
     ("xc7", "csn", "vdd", "csm", "0.6u", "0.13u", 1),
     ("xc8", "csm", "hold", "vss", "0.6u", "0.13u", 1),
@@ -84,14 +97,6 @@ MIDDLE_NMOS = [
     ("xf2n", "fm", "d3", "vss", "1u", "0.13u", 1),
 ]
 MIDDLE_PMOS = [
-    ("vb", "xc1", [
-        ("xc4", "cg", "vcm", "cp", "0.6u", "0.13u", 1),
-        ("xc3", "cp", "cpg", "vb", "0.3u", "0.5u", 1),
-        ("xc5", "cpg", "cqg", "vb", "0.3u", "0.13u", 1),
-        ("xc9", "cqg", "cpg", "vb", "0.3u", "0.13u", 1),
-        ("xc6", "csn", "vcm", "cpg", "0.6u", "0.13u", 1),
-        ("xc10", "cqn", "vcm", "cqg", "0.6u", "0.13u", 1),
-    ]),
     ("vdd", "xd1n", [
         ("xd1p", "d1", "track", "vdd", "0.6u", "0.13u", 1),
         ("xd2p", "t1", "d1", "vdd", "0.6u", "0.13u", 1),
@@ -111,7 +116,7 @@ MIDDLE_PMOS = [
     ]),
 ]
 MIDDLE_MIM = [
-    ("xc13", "cpg", "busy", "2u", "xc1"),
+    ("xc13", "cpg", "busy", "2u", "xc15"),
     ("xc14", "cqg", "hold", "2u"),
 ]
 
@@ -141,14 +146,21 @@ CORE_NMOS = [
 
     # top gate driver and its clamps
     ("xt2", "tg", "vdd", "tn", "3u", "0.13u", 3),
-    # the pull-up pair sits beside xt2 in a well on vb, so the top gate stays local
+    ("xt1", "tn", "tsb", "vss", "1u", "0.13u", 1),
+    # the pull-up pair follows xt2 and xt1 in a well on vb, so the top gate stays local
     ("well", "vb", [
         ("xt4", "tg", "vcm", "tp", "3u", "0.13u", 3),
         ("xt3", "tp", "tpg", "vb", "1u", "0.13u", 1),
     ]),
-    ("xt1", "tn", "tsb", "vss", "1u", "0.13u", 1),
     ("xt17", "vdd", "vdd", "tp", "0.3u", "0.13u", 1),
     ("xt15", "vdd", "vdd", "tpg", "0.3u", "0.13u", 1),
+    # the level shifter, in a well of its own as in the charging gate driver
+    ("well", "vb", [
+        ("xt6", "tsn", "vcm", "tpg", "1u", "0.13u", 1),
+        ("xt5", "tpg", "tqg", "vb", "0.3u", "0.13u", 1),
+        ("xt9", "tqg", "tpg", "vb", "0.3u", "0.13u", 1),
+        ("xt10", "tqn", "vcm", "tqg", "1u", "0.13u", 1),
+    ]),
     ("xt16", "vdd", "vdd", "tqg", "0.3u", "0.13u", 1),
     ("xt7", "tsn", "vdd", "tsm", "1u", "0.13u", 1),
     ("xt8", "tsm", "ts", "vss", "1u", "0.13u", 1),
@@ -168,12 +180,6 @@ CORE_PMOS = [
         ("xbra", "pa", "pb", "vb", "3u", "0.13u", 3),
         ("xbrb", "pb", "pa", "vb", "3u", "0.13u", 3),
     ]),
-    ("vb", "xt2", [
-        ("xt5", "tpg", "tqg", "vb", "0.3u", "0.13u", 1),
-        ("xt9", "tqg", "tpg", "vb", "0.3u", "0.13u", 1),
-        ("xt6", "tsn", "vcm", "tpg", "1u", "0.13u", 1),
-        ("xt10", "tqn", "vcm", "tqg", "1u", "0.13u", 1),
-    ]),
     ("vdd", "xs1n", [
         ("xs1p", "sm", "track", "vdd", "2u", "0.13u", 2),
         ("xs2p", "tsb", "top_rst", "sm", "2u", "0.13u", 2),
@@ -181,17 +187,17 @@ CORE_PMOS = [
     ]),
 ]
 CORE_MIM = [
-    ("xcda", "pa", "vss", "6.5u"),
-    ("xcpa", "pa", "cka", "8u"),
+    ("xcda", "pa", "vss", "7.9u"),
+    ("xcpa", "pa", "cka", "9.7u"),
     ("xcqa", "qa", "cka", "3u"),
     ("xcqb", "qb", "ckbb", "3u"),
-    ("xcpb", "pb", "ckbb", "8u"),
-    ("xcdb", "pb", "vss", "6.5u"),
-    ("xt13", "tpg", "tsb", "4u", "xt2"),
+    ("xcpb", "pb", "ckbb", "9.7u"),
+    ("xcdb", "pb", "vss", "7.9u"),
+    ("xt13", "tpg", "tsb", "4u", "xt15"),
     ("xt14", "tqg", "ts", "2u"),
     ("xt18", "tsn", "tsb", "2u"),
     ("xt19", "tqn", "ts", "2u"),
-    ("xcres", "vb", "vss", "14u"),
+    ("xcres", "vb", "vss", "17u"),
 ]
 
 PORTS = ["vip", "vin", "clk", "track", "top_rst", "holdb"] + \
@@ -200,6 +206,9 @@ PORTS = ["vip", "vin", "clk", "track", "top_rst", "holdb"] + \
 
 # the boosted gates and the restore pump take the lowest tracks, with the shortest stubs
 CRITICAL = ["gp", "gn", "tg", "qa", "qb"]
+# so do the level shifters' nodes below vb, because vb recharges every one of them
+# after each edge
+LOCAL = ["tp", "tpg", "tqg", "tsn", "tqn", "cp", "cpg", "cqg", "csn", "cqn"]
 
 # the input switches, and the top and mid switches, share a poly gate bar, so that
 # their gate needs a single stub
@@ -528,7 +537,7 @@ class Sampler:
         below.update(net for net, _ in self.risers)
         above = collections.Counter(net for net, _, _ in self.pmos_pins)
         rank = {net: round(4 * above[net] / (above[net] + below[net])) for net in wired}
-        rank.update({net: -1 for net in CRITICAL})
+        rank.update({net: -1 for net in CRITICAL + LOCAL})
         assigned, count = self.assign_tracks({net: spans[net] for net in wired}, rank)
         track_y = {net: 1.2 + index * TRACK_PITCH for net, index in assigned.items()}
         pmos_y = 1.2 + (count - 1) * TRACK_PITCH + 1.2

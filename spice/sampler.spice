@@ -11,16 +11,18 @@ xck3n ckbb cka vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xck3p ckbb cka vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * booster
-* The divider caps hold the pump swing to about 0.55 vdd. vb settles at 1.67 V at slow, 1.84 V at tt,
-* 2.00 V at fast and 2.02 V at ff, 1.32 V with wcs caps, so the top switches keep their gate within
-* 1.5 V of vcm.
-xcpa pa cka cap_cmim w=8u l=8u
-xcpb pb ckbb cap_cmim w=8u l=8u
+* The divider caps hold the pump swing to about 0.55 vdd. Drawn, vb settles at 1.62 V at slow, 1.83 V at
+* tt and 1.99 V at fast, so the top switches keep their gate within 1.5 V of vcm.
+* Once drawn, the level shifters' wiring drew enough charge from vb at each track edge that vb dipped
+* 0.2 V at fast and the top gate missed 90% of its drive until the next pump edge. The pump, divider and
+* reservoir are 1.47 times the area they had, so the swing ratio is kept and each edge dips vb less.
+xcpa pa cka cap_cmim w=9.7u l=9.7u
+xcpb pb ckbb cap_cmim w=9.7u l=9.7u
 xbra pa pb vb vb sg13_lv_pmos w=3u l=0.13u ng=3
 xbrb pb pa vb vb sg13_lv_pmos w=3u l=0.13u ng=3
-xcda pa vss cap_cmim w=6.5u l=6.5u
-xcdb pb vss cap_cmim w=6.5u l=6.5u
-xcres vb vss cap_cmim w=14u l=14u  $ about 300 fF, so the top gates take a few percent of vb
+xcda pa vss cap_cmim w=7.9u l=7.9u
+xcdb pb vss cap_cmim w=7.9u l=7.9u
+xcres vb vss cap_cmim w=17u l=17u  $ about 450 fF
 
 * restore switches
 * Their gates come from a second, lightly loaded pump with nearly twice the swing, because 0.55 vdd is

@@ -83,19 +83,26 @@ Two commands, from a clone on a machine of the project's kind (IHP SG13G2 kit un
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the controller for co-simulation and runs the main job, the convert bench at the typical corner (calibration, then eight conversions on transistors), printing its codes and figures |
-| `make test` | runs the Python tests, then `signoff run` on both configurations in `signoff/` at once, then prints `signoff/pending` |
+| `make test` | runs the Python tests, then `signoff run` on the five configurations in `signoff/` at once, then prints `signoff/pending` |
 
 `signoff` is the sign-off tool that the project needs. It runs the benches of `signoff/eskar.toml` at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
-`signoff/cdac.toml` judges the drawn array alone: DRC, LVS, the MSB transition on the extracted netlist and the mid rule.
+Each drawn block also has a configuration of its own that judges it alone, with the other blocks as schematics: DRC, LVS and one row on its extracted netlist.
+
+| Configuration | Cells drawn | Row on the block alone |
+|---|---|---|
+| `signoff/cdac.toml` | cdac | MSB transition, and the mid rule (project row) |
+| `signoff/comparator.toml` | comparator | comparator decision at 1 mV |
+| `signoff/sampler.toml` | sampler | full-scale step tracked to 0.5 LSB |
+| `signoff/driver.toml` | driver_u1, driver_u2, driver_u4, driver_u8, driver_u16 | MSB transition on driver_u16 |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
 | `make rtl-test` | runs the controller's Icarus testbench and reset test around the core model |
-| `make layout` | writes the array's GDS into `build/layout/` |
-| `make layout-png` | redraws `doc/cdac_layout.png` from it |
+| `make layout` | writes every drawn block's GDS into `build/layout/` |
+| `make layout-png` | redraws the layout pictures in `doc/` from them |
 | `make plots` | runs the model bench at tt with nominal devices and redraws the datasheet's spectrum and linearity plots in `doc/` |
 | `make model-sweep` | runs the model over 64 fixed seeds at tt, slow and fast and writes `doc/model_sweep.csv` |
 | `make review` | runs the design review's recorded checks (R2, R4 and R5 in the design review) |
@@ -106,13 +113,13 @@ A code record can be judged the same way as the model's, one code a line: `pytho
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the analog blocks, one a file: `sampler`, `cdac`, `driver`, `comparator`, and `eskar_core`, which wires them together |
+| `spice/` | the analog blocks, one a file: `sampler`, `cdac`, `driver` (its five drawn sizes `driver_u1` to `driver_u16`), `comparator`, and `eskar_core`, which holds only the wires between them |
 | `benches/` | ngspice benches, the scripts of the command benches (calibrate, model, controller), the controller's co-simulation interface |
 | `model/` | the real-number model of the analog core and the testbench that converts records with it |
 | `rtl/`, `tb/` | the controller, its Icarus testbench and reset test, and its d_cosim wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, SDC and script for the controller |
-| `layout/` | the klayout.db script that draws the CDAC array, and the one that takes its picture |
+| `layout/` | one klayout.db script a drawn block (`cdac`, `comparator`, `sampler`, `driver` for the five sizes), their few shared helpers in `kit.py`, and the script that takes a layout's picture |
 | `eskar/` | Python: SNDR, DNL and INL, the line fit, the unit mismatch draw, the array's net-to-net capacitances, the model's parameters, the sampler's delay fit and the datasheet plots |
 | `tests/` | pytest cases of the Python code, planted faults in `tests/faults/` |
-| `signoff/` | the two configurations, their locked limits and the pending list |
+| `signoff/` | the five configurations, their locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots and the model sweep |
