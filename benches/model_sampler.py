@@ -17,14 +17,16 @@ TEMPLATE = ROOT / "benches" / "model_sampler.sp"
 # differential levels in the order of the run, each once rising and once falling
 LEVELS = (0.55, -0.2, -0.55, 0.2)
 
-# The drawn booster settles within 15 cycles at slow (startup), so from edge 16 on two warm-up windows at
-# the first level leave a drift of a few ps at most, which the repeat check reads.
+# The drawn booster settles within 15 cycles at slow (startup). From edge 16 on, three warm-up pairs of
+# windows at the first level leave a drift of a few ps at most, which the repeat check reads; after two
+# pairs a repeated window still moved by 11 ps at slow.
 FIRST_EDGE = 16
-# A window is a tracking cycle, a hold cycle and two idle cycles. With a tracking cycle in every other
-# cycle the drawn booster fell to 1.38 V at slow, the bootstrap charged too little and the held samples
-# lost up to half the input.
-WINDOW_CYCLES = 4
-WARM_UP = 2
+# A window is a tracking cycle, a hold cycle and four idle cycles, so that the booster stays near its
+# level in conversion. With a tracking cycle in every other cycle the drawn booster fell to 1.38 V at
+# slow, the bootstrap charged too little and the held samples lost up to half the input. In four-cycle
+# windows the delay still changed by 110 to 120 ps over the levels at slow, against 90 ps in six.
+WINDOW_CYCLES = 6
+WARM_UP = 6
 START = 25e-9
 
 # the model's input: -0.5 dBFS at 2003/4096 of the sample rate, twelve clock cycles a sample
@@ -53,13 +55,13 @@ def input_slope(run):
     return 2 * math.pi * frequency * amplitude
 
 
-# Tracking every fourth cycle still holds the booster below its level in conversion, so the top plates
-# let go a little earlier than in 12-cycle frames. The change of the delay with level is what the model
+# Tracking every sixth cycle still holds the booster a little below its level in conversion, so the top
+# plates let go a little earlier than in 12-cycle frames. The change of the delay with level is what the model
 # takes from this bench.
 def schedule(run):
     """Level, slope and crossing instant of every window, the warm-up windows first."""
     slope = input_slope(run)
-    windows = [(LEVELS[0], slope)] * WARM_UP
+    windows = [(LEVELS[0], slope), (LEVELS[0], -slope)] * (WARM_UP // 2)
     for level in LEVELS:
         windows += [(level, slope), (level, -slope)]
     period = 1 / run["fclk"]
@@ -118,10 +120,10 @@ def measure(run):
     d0, d1, d2 = fit_delay(points, delays)
     residual = delays - (d0 + d1 * points + d2 * points**2)
 
-    # The last warm-up window repeats the first measured one, so their difference is the delay that
-    # the booster's drift would fake between neighbouring windows.
+    # The last rising warm-up window repeats the first measured one, with a falling window after each,
+    # so their difference is the delay that the booster's drift would fake between neighbouring windows.
     slope = slopes[WARM_UP]
-    repeat = -(held[WARM_UP] - held[WARM_UP - 1]) / (slope * gain)
+    repeat = -(held[WARM_UP] - held[WARM_UP - 2]) / (slope * gain)
     if abs(repeat) > REPEAT_LIMIT:
         raise BlockRunError(f"the sampler is still settling: a repeated window moved by {repeat * 1e12:.2f} ps")
 

@@ -529,8 +529,13 @@ Sampler delay run overloaded the drawn booster
    bootstraps charged too little, and the held samples lost up to half of
    the input, so the run stopped with a repeated window 28 ps (tt) to
    7 ns (slow) off in the clean-clone CI run of 43ea323 and in later
-   ``signoff sim`` runs. The run now tracks once in four cycles and starts
-   at edge 16, once the booster has settled.
+   ``signoff sim`` runs. The run now tracks once in six cycles, starts at
+   edge 16, once the booster has settled, and warms up with three pairs of
+   rising and falling windows, so that the repeated window has the same
+   neighbours as the one it repeats. Once in four cycles still gave a
+   delay that changed by 110 to 120 ps over the levels at slow and 56.5 to
+   56.7 dB, against 90 ps and 57.2 to 57.5 dB once in six (``signoff sim``
+   model runs at slow, two samples, 2026-12-21).
 
 First conversion of every record at code 0
    The model reads its inputs as a waveform and samples each side at the

@@ -120,7 +120,7 @@ def test_schedule_crosses_each_level_at_its_instant():
     measured = windows[WARM_UP:]
     assert sorted(level for level, slope, _ in measured if slope > 0) == sorted(BENCH_LEVELS)
     assert sorted(level for level, slope, _ in measured if slope < 0) == sorted(BENCH_LEVELS)
-    assert windows[WARM_UP - 1][:2] == windows[WARM_UP][:2]
+    assert windows[WARM_UP - 2][:2] == windows[WARM_UP][:2]
 
     def points(side):
         rows = [line.split()[1:] for line in input_points(run, windows, side).splitlines()]
@@ -158,7 +158,7 @@ def fake_simulator(law, lag=-12 * PS, gain=-0.8, settling=0.0, flip_input=False,
             edge_time += [fall - period - 30 * PS, fall - period + 30 * PS, fall - 30 * PS, fall + 30 * PS]
             track += [0.0, run["vdd"], run["vdd"], 0.0]
             value = 2e-3 + gain * (level + slope * (lag - law(level)))
-            if index == WARM_UP - 1:
+            if index == WARM_UP - 2:
                 value += settling
             hold_time += [fall + 1e-9, fall + 1.01e-9, fall + period - 0.2e-9, fall + period - 0.19e-9]
             held += [0.0, value, value, 0.0]
