@@ -138,12 +138,12 @@ Specification and results
 -------------------------
 
 Every figure below was measured in the clean-clone CI run of commit
-a8998ef on 2026-12-21 (``make test``), unless its row names another run. In
-every transistor bench the capacitor array is its extracted layout
-(capacitance only) and the sampler, drivers and comparator are schematics
-with the kit's junction estimates, which the source column calls
-"extracted array". Model figures come from the real-number model with
-parameters from block runs at the same corner and sample. The corners are
+a8b92b7 on 2026-12-21 (``make test``), unless its row names another run. In
+every transistor bench the whole core is its extracted layout (capacitance
+only): the sampler, the array, the eleven drivers and the comparator are
+each drawn and extracted, which the source column calls "whole core
+extracted". Model figures come from the real-number model with parameters
+from block runs of the whole extracted core at the same corner and sample. The corners are
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff,
 1.32 V, 85 C, bcs passives). Rows with samples draw the kit's mismatch with
 fixed seeds.
@@ -161,93 +161,93 @@ fixed seeds.
      - Source
    * - Code error after offset and gain fit, eight DC inputs, tt
      - 1.5 max
-     - 0.428
+     - 0.373
      -
      -
      - LSB
-     - extracted array
+     - whole core extracted
    * - Code error after offset and gain fit, eight DC inputs
      - 1.5 max
-     - 0.428
-     - 0.523
-     - 0.428
+     - 0.373
+     - 0.373
+     - 0.462
      - LSB
-     - extracted array
+     - whole core extracted
    * - MSB error code against the simulated capacitances, 1% unit draw, two samples
      - 1 max
-     - 0.265, 0.459
-     - 0.566, 0.443
-     - 0.308, 0.387
+     - 0.103, 0.284
+     - 0.396, 0.596
+     - 0.478, 0.275
      - code
-     - extracted array
+     - whole core extracted
    * - Full-scale step from 100 ohm tracked to 0.5 LSB
      - 8.3 max
-     - 1.557
-     - 2.509
-     - 1.241
+     - 4.255
+     - 7.517
+     - 4.321
      - ns
-     - extracted array
+     - whole core extracted
    * - MSB transition settled to 0.5 LSB
      - 4.0 max
-     - 1.033
-     - 3.057
-     - 2.522
+     - 1.415
+     - 3.861
+     - 2.708
      - ns
-     - extracted array
+     - whole core extracted
    * - Comparator decision at 1 mV overdrive
      - 2.0 max
-     - 0.405
-     - 0.700
-     - 0.308
+     - 0.498
+     - 0.879
+     - 0.374
      - ns
-     - extracted array
+     - whole core extracted
    * - Comparator noise, input-referred at its pins, estimate from ``.noise``
      - 0.35 max
-     - 0.136
-     - 0.130
-     - 0.144
+     - 0.135
+     - 0.129
+     - 0.142
      - mV
-     - extracted array
+     - whole core extracted
    * - Analog blocks and reference loads at 10 MS/s, controller apart
      - 0.4 max
-     - 0.237
+     - 0.278
      -
      -
      - mW
-     - extracted array
+     - whole core extracted
    * - Sampled capacitance, smaller side
      - 250 min
-     - 352.4
-     - 381.4
-     - 319.8
+     - 361.2
+     - 448.6
+     - 326.2
      - fF
-     - extracted array
+     - whole core extracted
    * - Clock cycles until the boosted drive and the top gate settle
      - 16 max
-     - 6
-     - 10
      - 7
+     - 15
+     - 6
      - cycles
-     - extracted array
+     - whole core extracted
    * - SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples
      - 56 min
-     - 57.46, 57.57
-     - 57.33, 58.20
-     - 57.31, 57.96
+     - 58.77, 58.61
+     - 57.51, 57.18
+     - 58.36, 56.95
      - dB
      - model
    * - SNDR, stretch row
      - 58 min
-     - 57.46, 57.57
-     - 57.33, 58.20
-     - 57.31, 57.96
+     - 58.77, 58.61
+     - 57.51, 57.18
+     - 58.36, 56.95
      - dB
      - model
    * - DNL after calibration, stretch row, two samples
      - 0.5 max
-     - 1.0, 1.0
-     - 1.0, 1.0
-     - 1.0, 1.0
+     - 0.483, 0.483
+     - 0.871, 0.871
+     - 0.613, 1.000
      - LSB
      - model
    * - Model codes against transistor codes, eight DC inputs
@@ -256,7 +256,7 @@ fixed seeds.
      -
      -
      - LSB
-     - model and extracted array
+     - model and whole core extracted
    * - Controller testbench failures, Icarus
      - 0 max
      - 0
@@ -294,32 +294,32 @@ fixed seeds.
      - routed controller
    * - MSB transition, analog configuration
      - 4.0 max
-     - 1.032
-     - 3.058
-     - 2.522
+     - 1.035
+     - 3.056
+     - 2.247
      - ns
-     - extracted array alone
+     - array extracted alone
    * - Comparator offset, 3 sigma of 20 samples (project row)
      - ±20
-     - -12.8..12.3
-     - -14.5..13.6
-     - -13.1..12.8
+     - -8.83..9.89
+     - -8.93..10.90
+     - -8.84..10.13
      - code
-     - extracted array
+     - whole core extracted
    * - Top-plate gate at 90% after its enable (project row)
      - 1.5 max
-     - 0.645
-     - 1.068
-     - 0.510
+     - 1.188
+     - 0.777
+     - 0.971
      - ns
-     - extracted array
+     - whole core extracted
    * - Largest voltage across a sampler device (project row)
      - 1.5 max
-     - 1.369
-     - 1.423
-     - 1.453
+     - 1.351
+     - 1.392
+     - 1.454
      - V
-     - extracted array
+     - whole core extracted
    * - ``mid`` rule, \|C(mid) - 32 C_B L/M\| (project row)
      - 1 max
      - 0.086
@@ -327,21 +327,45 @@ fixed seeds.
      -
      - fF
      - extracted array alone
+   * - Comparator decision at 1 mV, comparator's configuration
+     - 2.0 max
+     - 0.497
+     - 0.877
+     - 0.373
+     - ns
+     - comparator extracted alone
+   * - Full-scale step tracked to 0.5 LSB, sampler's configuration
+     - 8.3 max
+     - 4.172
+     - 7.144
+     - 4.284
+     - ns
+     - sampler extracted alone
+   * - MSB transition, drivers' configuration
+     - 4.0 max
+     - 1.110
+     - 3.385
+     - 2.439
+     - ns
+     - drivers extracted alone
 
 The controller's rows have no process corner of their own: the testbench and
 reset test are RTL simulations, and the flow times the routed controller at
 the kit's slow and fast Liberty corners itself and reports the worse. The
 ``mid`` rule sums the plain extracted capacitors, which do not change with
-the corner. The DNL row read no value in that run, because the bench printed
-the worst DNL with its sign (-1.000 in every run) against a row that holds
-its size. The bench now prints the size as ``dnl_lsb`` and the signed value
-as ``dnl_worst_lsb``.
+the corner. The sampled capacitance at slow is above the array's own
+373 fF because that bench tracks in every other cycle, under which the drawn
+booster sags at slow, so the cycle without a step no longer cancels the
+drift (27.5 fF of it against 5.2 fF at tt).
 
-The DNL of 1 LSB is a missing code where the rounded correction of the
+A DNL of 1 LSB is a missing code where the rounded correction of the
 calibrated capacitors steps by one across a major transition. The
 correction is digital, so it repairs INL while the decision levels, and so
-DNL, stay those of the array. The SNDR stretch row of 58 dB is met in one of
-the six samples.
+DNL, stay those of the array. The model bench prints the raw transition that
+skips the worst code and the correction's gap there (at fast in the second
+sample, code 192 at an M2 transition with a gap of 0.0625 LSB). The DNL
+stretch row of 0.5 LSB is met in two of the six samples and the SNDR stretch
+row of 58 dB in three.
 
 Model
 -----
@@ -580,10 +604,12 @@ the edge at worst.
      - 5.8
      - minutes
 
-The controller's power is reported apart from the analog blocks' 0.237 mW.
-It is a vectorless estimate. In the flow's final report of that run the
+The controller's power is a vectorless estimate, and it is reported apart
+from the analog blocks. In the flow's final report of the run above, the
 clock tree takes about 40% of the power and the flip-flops about 48%, and
-nothing is clock-gated.
+nothing is clock-gated. The analog blocks draw 0.278 mW with the whole core
+extracted (clean-clone CI run of a8b92b7), against 0.237 mW with the
+schematic blocks.
 
 Capacitor array
 ---------------
@@ -658,7 +684,7 @@ the whole core extracted (capacitance only).
        inputs on short Metal2 bars to TopMetal1 pins
    * - sampler
      - layout/sampler.py, signoff/sampler.toml
-     - 11282
+     - 13185.6
      - the two bootstraps mirrored about one axis, input switches in the
        order of the array's pins on one gate bar a side, the boosted nets
        in their own n-wells
@@ -668,9 +694,13 @@ the whole core extracted (capacitance only).
      - one footprint for the five sizes, the two plates' banks alike on
        either side of the shared decode
 
-The five driver sizes share one footprint, so the small ones are mostly
-empty. With the array, the blocks add up to about 0.030 mm\ :sup:`2`
-before they are assembled.
+The areas are those of the clean-clone CI run of a8b92b7. The five driver
+sizes share one footprint, so the small ones are mostly empty. With the
+array and eleven drivers, the blocks add up to 0.0322 mm\ :sup:`2` before
+they are assembled, above the plan's 0.03 mm\ :sup:`2` for the core. The
+level shifters of the sampler's top-gate and charging-gate drivers sit in
+small vb wells of their own inside the NMOS row, so that the nets which
+swing below vb stay short.
 
 .. image:: comparator_layout.png
    :width: 60%
@@ -684,12 +714,13 @@ before they are assembled.
 Verification
 ------------
 
-``make test`` runs the Python tests, then ``signoff run`` on
-signoff/eskar.toml and signoff/cdac.toml at once. The first holds every row
-above at tt, slow and fast; the second holds the drawn array alone: DRC,
-LVS, the MSB transition on its extracted netlist and the ``mid`` rule.
-Four planted faults, each a patch applied to a copy, must turn a passing row
-into a failing one:
+``make test`` runs the Python tests, then ``signoff run`` on the five
+configurations in signoff/ at once. signoff/eskar.toml holds every row above
+at tt, slow and fast on the whole core extracted. signoff/cdac.toml,
+signoff/comparator.toml, signoff/sampler.toml and signoff/driver.toml each
+hold one drawn block alone: DRC, LVS and one row on its extracted netlist
+(for the array also the ``mid`` rule). Five planted faults, each a patch
+applied to a copy, must turn a passing item into a failing one:
 
 .. list-table::
    :header-rows: 1
@@ -699,25 +730,31 @@ into a failing one:
      - Slip
      - Row that catches it
    * - ``short_preamp_load``
-     - the preamplifier's load resistors drawn 2.3 um long instead of 23 um
-     - comparator noise, 0.717 to 0.760 mV
+     - the preamplifier's load resistors drawn 2.3 um long instead of 23 um,
+       in the schematic and the layout alike
+     - comparator noise
    * - ``bridge_tab_under_mid_stub``
      - the bridge's tab drawn under the whole ``mid`` stub
      - ``mid`` rule, 4.56 fF
    * - ``msb_map_slip``
      - an M2 unit typed in the MSB map where an M4 unit belongs
-     - model SNDR, 32.18 to 32.26 dB in all six runs
+     - model SNDR
    * - ``correction_sign``
      - the correction of the calibrated decisions with the wrong sign
-     - controller testbench, 42 failures
+     - controller testbench
+   * - ``bootstrap_cap_digits``
+     - the larger bootstrap capacitor typed as 3.7 um in the sampler's
+       layout script, its digits swapped
+     - the sampler's LVS
 
-In the CI run of a8998ef all four were caught, both configurations gave
-SIGNOFF PASS, and the run took 49.8 minutes of wall time and 270 CPU minutes
-on 8 cores, against an aim of 30 minutes. Two model bench runs outside CI
-shared the machine for its first 10 minutes. The convert bench took 25 to
-26 minutes a corner, the calibrate bench 11 to 16 minutes a sample, the
-model bench 5.5 to 6.1 minutes a run, the controller's flow 5.8 minutes and
-the faults 14.7 minutes together.
+In the clean-clone CI run of a8b92b7 all five were caught (comparator noise
+0.764 to 0.780 mV, model SNDR 32.19 to 32.28 dB in all six runs, 42
+testbench failures, and the sampler's LVS finding both 7.3 um bootstrap
+capacitors drawn at 3.7 um), every configuration gave SIGNOFF PASS, and the
+run took 48.1 minutes of wall time and 232.6 CPU minutes on 8 cores, against
+an aim of 30 minutes. The convert bench took 15 minutes a corner, the
+calibrate bench 6 to 9 minutes a sample, the model bench 8 to 9 minutes a
+run, the controller's flow 3.3 minutes and the faults 23 minutes together.
 
 The plots of this datasheet are made by ``make plots`` from a model bench
 run at tt with nominal devices, and the sweep by ``make model-sweep``.

@@ -348,7 +348,9 @@ The others (V3, V4 and B1 to B5) belong to the power modes.
        128 was skipped at the M3 transition (raw 127 to 128) with a gap of
        +0.500 LSB, and code 192 at an M2 transition (raw 191 to 192) with a
        gap of +0.125 LSB. The nominal run had no missing code (DNL 0.42
-       LSB).
+       LSB). With the whole core drawn, in the clean-clone CI run of
+       a8b92b7, the second sample at fast skipped code 192 at the same M2
+       transition with a gap of +0.0625 LSB.
    * - B6
      - The inverter that drives the MSB drivers' ``off`` pins sat in
        ``eskar_core``, in none of the drawn blocks, so the assembled macro
@@ -435,3 +437,42 @@ unchanged since. The top_gate and track runs were made while the
 comparator was still being resized, with the sampler as committed. Nothing stopped working
 or missed a row at these corners, so no case was added as a row. The
 stress figure at ff, 1.32 V with wcs capacitors is in R10.
+
+With every block drawn, the shortest benches ran once more at the two
+crossings that the locked corners miss, as ``signoff sim`` of
+signoff/eskar.toml on 2026-12-21 at commit a8b92b7: the slow corner
+with ``--at temp=85`` (ss, 1.08 V, 85 C, wcs passives) and the fast corner
+with ``--at vdd=1.08`` (ff, 1.08 V, 85 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench and figure
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, 85 C
+     - Limit
+   * - ``track`` ``settle_ns``
+     - 5.229
+     - 4.665
+     - 8.3 ns
+   * - ``msb_settle`` ``settle_ns``
+     - 2.303
+     - 2.730
+     - 4.0 ns
+   * - ``msb_settle`` ``vcm_settle_ns``
+     - 2.217
+     - 2.123
+     - 3.5 ns target
+   * - ``comp_delay`` ``delay_ns``
+     - 0.868
+     - 0.529
+     - 2.0 ns
+   * - ``top_gate`` ``top_gate_ns``
+     - 1.468
+     - 1.373
+     - 1.5 ns
+
+Every figure is within its limit, so no case was added as a row. The top
+gate at ss, 85 C keeps only 0.03 ns of margin.
+

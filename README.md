@@ -21,60 +21,75 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
 
 ## Results
 
-Every figure below was measured by `make test` in the clean-clone CI run of commit a8998ef on 2026-12-21, whose verdicts were SIGNOFF PASS for both `signoff/eskar.toml` and `signoff/cdac.toml`. In every transistor bench the capacitor array is its extracted layout (capacitance only) and the sampler, drivers and comparator are schematics with the kit's junction estimates ("extracted array"). Model figures come from the real-number model with parameters from block runs at the same corner and mismatch sample. The datasheet (`doc/datasheet.rst`) gives the conditions, the model's figures for each sample and the controller's area and power.
+Every figure below was measured by `make test` in the clean-clone CI run of commit a8b92b7 on 2026-12-21. In every transistor bench the whole core is its extracted layout (capacitance only): the sampler, the array, the eleven drivers and the comparator are each drawn, checked by DRC and LVS and extracted ("whole core extracted"). The rows of a block's own configuration simulate that block extracted with the other blocks as schematics ("block extracted"). Model figures come from the real-number model with parameters from block runs of the whole extracted core at the same corner and mismatch sample. The datasheet (`doc/datasheet.rst`) gives the conditions, the model's figures for each sample and the controller's area and power.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| code error after offset and gain fit, tt | at most 1.5 | 0.428 | - | - | LSB | extracted array |
-| code error after offset and gain fit | at most 1.5 | 0.428 | 0.523 | 0.428 | LSB | extracted array |
-| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.265, 0.459 | 0.566, 0.443 | 0.308, 0.387 | code | extracted array |
-| full-scale step tracked to 0.5 LSB | at most 8.3 | 1.557 | 2.509 | 1.241 | ns | extracted array |
-| MSB transition settled to 0.5 LSB | at most 4.0 | 1.033 | 3.057 | 2.522 | ns | extracted array |
-| comparator decision at 1 mV, from the strobe | at most 2.0 | 0.405 | 0.700 | 0.308 | ns | extracted array |
-| comparator noise, estimate from .noise | at most 0.35 | 0.136 | 0.130 | 0.144 | mV | extracted array |
-| analog blocks and reference loads, tt | at most 0.4 | 0.237 | - | - | mW | extracted array |
-| sampled capacitance, smaller side | at least 250 | 352.4 | 381.4 | 319.8 | fF | extracted array |
-| cycles until the boosted drive and the top gate settle | at most 16 | 6 | 10 | 7 | cycles | extracted array |
-| SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples | at least 56 | 57.46, 57.57 | 57.33, 58.20 | 57.31, 57.96 | dB | model |
-| SNDR, stretch row | at least 58 | 57.46, 57.57 | 57.33, 58.20 | 57.31, 57.96 | dB | model |
-| DNL after calibration, stretch row | at most 0.5 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | LSB | model |
-| model codes against transistor codes, eight DC inputs | at most 1 | 1 | - | - | LSB | model, extracted array |
+| code error after offset and gain fit, tt | at most 1.5 | 0.373 | - | - | LSB | whole core extracted |
+| code error after offset and gain fit | at most 1.5 | 0.373 | 0.373 | 0.462 | LSB | whole core extracted |
+| MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.103, 0.284 | 0.396, 0.596 | 0.478, 0.275 | code | whole core extracted |
+| full-scale step tracked to 0.5 LSB | at most 8.3 | 4.255 | 7.517 | 4.321 | ns | whole core extracted |
+| MSB transition settled to 0.5 LSB | at most 4.0 | 1.415 | 3.861 | 2.708 | ns | whole core extracted |
+| comparator decision at 1 mV, from the strobe | at most 2.0 | 0.498 | 0.879 | 0.374 | ns | whole core extracted |
+| comparator noise, estimate from .noise | at most 0.35 | 0.135 | 0.129 | 0.142 | mV | whole core extracted |
+| analog blocks and reference loads, tt | at most 0.4 | 0.278 | - | - | mW | whole core extracted |
+| sampled capacitance, smaller side | at least 250 | 361.2 | 448.6 | 326.2 | fF | whole core extracted |
+| cycles until the boosted drive and the top gate settle | at most 16 | 7 | 15 | 6 | cycles | whole core extracted |
+| SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples | at least 56 | 58.77, 58.61 | 57.51, 57.18 | 58.36, 56.95 | dB | model |
+| SNDR, stretch row | at least 58 | 58.77, 58.61 | 57.51, 57.18 | 58.36, 56.95 | dB | model |
+| DNL after calibration, stretch row | at most 0.5 | 0.483, 0.483 | 0.871, 0.871 | 0.613, 1.000 | LSB | model |
+| model codes against transistor codes, eight DC inputs | at most 1 | 1 | - | - | LSB | model, whole core extracted |
 | controller testbench failures | at most 0 | 0 | - | - | failures | RTL, Icarus |
 | controller outputs unknown after reset | at most 0 | 0 | - | - | outputs | RTL, Icarus |
 | controller setup slack at 120 MHz, slow and fast, 5% derate | at least 0 | 0.095 | - | - | ns | routed controller |
 | controller hold slack, slow and fast, 5% derate | at least 0 | 0.127 | - | - | ns | routed controller |
 | controller violations after detailed routing | at most 0 | 0 | - | - | violations | routed controller |
-| comparator offset, 3 sigma of 20 samples (project row) | within 20 | -12.8..12.3 | -14.5..13.6 | -13.1..12.8 | code | extracted array |
-| top-plate gate at 90% after its enable (project row) | at most 1.5 | 0.645 | 1.068 | 0.510 | ns | extracted array |
-| largest voltage across a sampler device (project row) | at most 1.5 | 1.369 | 1.423 | 1.453 | V | extracted array |
-| MSB transition, `cdac.toml` | at most 4.0 | 1.032 | 3.058 | 2.522 | ns | extracted array alone |
-| mid rule, \|C(mid) - 32 C_B L/M\| (project row) | at most 1 | 0.086 | 0.086 | 0.086 | fF | extracted array alone |
+| comparator offset, 3 sigma of 20 samples (project row) | within 20 | -8.83..9.89 | -8.93..10.90 | -8.84..10.13 | code | whole core extracted |
+| top-plate gate at 90% after its enable (project row) | at most 1.5 | 1.188 | 0.777 | 0.971 | ns | whole core extracted |
+| largest voltage across a sampler device (project row) | at most 1.5 | 1.351 | 1.392 | 1.454 | V | whole core extracted |
+| MSB transition, `cdac.toml` | at most 4.0 | 1.035 | 3.056 | 2.247 | ns | array extracted |
+| mid rule, \|C(mid) - 32 C_B L/M\| (project row) | at most 1 | 0.086 | 0.086 | 0.086 | fF | array extracted |
+| comparator decision at 1 mV, `comparator.toml` | at most 2.0 | 0.497 | 0.877 | 0.373 | ns | comparator extracted |
+| full-scale step tracked to 0.5 LSB, `sampler.toml` | at most 8.3 | 4.172 | 7.144 | 4.284 | ns | sampler extracted |
+| MSB transition, `driver.toml` | at most 4.0 | 1.110 | 3.385 | 2.439 | ns | drivers extracted |
 
-The two stretch rows are printed and gate nothing. The SNDR of 58 dB is met in one of the six samples, and the DNL is 1 LSB, a missing code where the rounded correction of the calibrated capacitors steps across a major transition. The DNL row read no value in that run, because the model bench printed the worst DNL with its sign (-1.000 in every run); it now prints the size as `dnl_lsb`. The drawn array passes the kit's DRC and matches its schematic in LVS. It measures 93.8 um by 50.5 um (`cdac.area_um2` 4736.9). The routed controller holds 1834 cells, 209 of them flip-flops, in 28458 um2, and draws about 2.7 mW at 120 MHz (vectorless, typical corner), reported apart from the analog blocks. All four planted faults were caught.
+The stretch rows are printed and gate nothing: 58 dB is met in three of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The top plates keep 0.862 and 0.870 of the signal at fast in the model bench's M1 step (0.877 to 0.899 in comp_offset's attenuation), against a target of 0.87, after three attempts on the drawn comparator, and `signoff/pending` lists it. The sampled capacitance at slow, 448.6 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift (27.5 fF against 5.2 fF at tt). The routed controller holds 1834 cells, 209 of them flip-flops, in 28458 um2, and draws about 2.7 mW at 120 MHz (vectorless, typical corner), reported apart from the analog blocks.
 
-The top plates keep 0.866 and 0.871 of the signal at fast in the model bench's block runs (0.848 in comp_offset's attenuation), so the fast corner is at or just short of the 0.87 target; `signoff/pending` lists it.
+Each drawn block passes the kit's DRC and matches its schematic in LVS in its own configuration:
+
+| Block | Area (um2) | Extracted wiring (fF) |
+|---|---|---|
+| cdac | 4736.9 | 437.2 |
+| comparator | 3093.2 | 177.2 |
+| sampler | 13185.6 | 538.5 |
+| driver_u1, driver_u2, driver_u4, driver_u8, driver_u16 | 1016.7 each | 161.9, 162.8, 166.8, 172.5, 182.9 |
+
+The five driver sizes share one footprint, so the eleven drivers, the array, the comparator and the sampler add up to 0.0322 mm2 before they are assembled, above the plan's 0.03 mm2 for the core.
 
 ![CDAC layout](doc/cdac_layout.png)
+![Comparator layout](doc/comparator_layout.png)
+![Sampler layout](doc/sampler_layout.png)
+![Driver layout, driver_u16](doc/driver_layout.png)
 
 ### Run time
 
-The CI run took 49.8 minutes of wall time and 270 CPU minutes on 8 cores, with two model bench runs outside CI on the machine for its first 10 minutes. The two configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
+The CI run took 48.1 minutes of wall time and 232.6 CPU minutes (231.6 user and 1.0 sys) on 8 cores. For its first 10 minutes two `signoff sim` runs of the crossing corners shared the machine on two cores. The five configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 25.6 | 25.7 | 25.0 |
-| calibrate, each sample | 15.6, 15.1 | 16.1, 15.9 | 15.1, 10.8 |
-| model, each sample | 5.9, 5.7 | 5.7, 6.1 | 5.5, 5.7 |
-| sampled | 3.4 | 3.3 | 3.5 |
-| startup | 3.6 | 3.5 | 3.8 |
-| stress | 3.2 | 3.0 | 3.4 |
-| top_gate | 3.0 | 3.0 | 3.3 |
-| track | 2.1 | 2.1 | 2.4 |
-| msb_settle | 2.1 | 2.0 | 2.2 |
-| comp_offset, each sample | 0.2 | 0.2 | 0.2 |
+| convert | 15.0 | 15.2 | 14.7 |
+| calibrate, each sample | 9.3, 9.4 | 9.4, 9.4 | 9.2, 6.3 |
+| model, each sample | 8.1, 8.2 | 8.4, 8.4 | 8.6, 8.5 |
+| sampled | 2.0 | 2.0 | 2.2 |
+| startup | 0.3 | 0.3 | 0.3 |
+| stress | 2.0 | 2.0 | 2.0 |
+| top_gate | 1.9 | 1.9 | 1.9 |
+| track | 1.3 | 1.4 | 1.4 |
+| msb_settle | 1.2 | 1.1 | 1.1 |
+| comp_offset, each sample | 0.2 | 0.3 | 0.2 |
 | comp_delay, comp_noise | 0.1 | 0.1 | 0.1 |
 
-All times are in minutes, taken from the run folders' log times. The controller's bench took 1 s and its flow 5.8 minutes; the faults took 14.7 minutes together, most of it the six model runs of the array fault. The whole CI run is within the 120-minute limit but not within the 30-minute aim, and convert takes 25 to 26 minutes a corner against the aim of 15.
+All times are in minutes, taken from the run folders' file times. Convert took 15 minutes a corner, against 21 to 26 minutes in the CI runs of a8998ef and 5417d08 with the schematic blocks; the cause was not isolated. Startup now simulates only the sampler and the array, 0.3 minutes against 3.6. The model bench takes longer than before because its sampler run tracks once in six cycles. The faults took 23 minutes together, most of it the six model runs of the array fault, and the controller's flow 3.3 minutes. The whole CI run is within the 120-minute limit but not within the 30-minute aim.
 
 ## Use
 
