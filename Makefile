@@ -28,19 +28,22 @@ rtl-test: deps
 	$(PYTHON) benches/controller_bench.py
 
 # drawn blocks, and their pictures in doc/
+# The kit's PCell library writes and removes fixed files in /tmp when it loads, so two layout builds
+# at once (the faults' copies) race; the lock runs one at a time.
+PCELL_LOCK := flock /tmp/eskar-pcell.lock
 DRIVERS := $(foreach units,1 2 4 8 16,build/layout/driver_u$(units).gds)
 
 layout: build/layout/cdac.gds build/layout/comparator.gds build/layout/sampler.gds $(DRIVERS)
 
 build/layout/cdac.gds: layout/cdac.py
-	$(PYTHON_EXE) layout/cdac.py $@
+	$(PCELL_LOCK) $(PYTHON_EXE) layout/cdac.py $@
 
 build/layout/%.gds: layout/%.py layout/kit.py
-	$(PYTHON_EXE) $< $@
+	$(PCELL_LOCK) $(PYTHON_EXE) $< $@
 
 # one script draws the five driver sizes
 $(DRIVERS) &: layout/driver.py layout/kit.py
-	$(PYTHON_EXE) layout/driver.py build/layout
+	$(PCELL_LOCK) $(PYTHON_EXE) layout/driver.py build/layout
 
 layout-png: doc/cdac_layout.png doc/comparator_layout.png doc/sampler_layout.png doc/driver_layout.png
 
