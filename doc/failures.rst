@@ -585,3 +585,10 @@ Track bench passed a broken top-plate switch
    bench now measures against the steady state (the inputs across the
    capacitors, the top plates at VCM) and prints no figure when the sample
    is not within 0.5 LSB of it at the end of tracking.
+
+Fault copies raced on the kit's PCell files
+   In the clean-clone CI run of 44837e2 the copy of the preamplifier fault
+   could not build its layout, because the kit's PCell library writes and
+   removes a fixed file in /tmp when it loads, and another fault's copy was
+   building its layout at the same time. Every layout build now takes a lock
+   (``flock``) in the Makefile.
