@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl rtl-test convert layout layout-png plots model-sweep test review review-r2 review-r4 review-r5 clean
+.PHONY: all deps rtl rtl-test convert layout layout-png plots power-plot model-sweep test review review-r2 review-r4 review-r5 clean
 
 all: deps rtl layout convert
 
@@ -19,7 +19,10 @@ build/.deps: requirements.txt
 # controller
 build/rtl/eskar_ctrl.vvp: rtl/eskar_ctrl.sv tb/eskar_ctrl_cosim.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -s eskar_ctrl_cosim -o $@ tb/eskar_ctrl_cosim.sv rtl/eskar_ctrl.sv
+	$(IVERILOG) -g2012 -gno-specify -s eskar_ctrl_cosim -o $@ tb/eskar_ctrl_cosim.sv rtl/eskar_ctrl.sv \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+		$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+		2> build/rtl/eskar_ctrl.iverilog.log || { cat build/rtl/eskar_ctrl.iverilog.log; exit 1; }
 
 rtl: build/rtl/eskar_ctrl.vvp
 
@@ -57,6 +60,13 @@ doc/driver_layout.png: build/layout/driver_u16.gds layout/snapshot.py
 plots: deps layout
 	signoff sim signoff/eskar.toml model --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m eskar.plots build/plots/spec/model/tt doc "model, tt, nominal devices"
+
+# the macro's power against the conversion rate, from the convert bench and the controller's flow at tt
+power-plot: deps rtl layout
+	signoff sim signoff/eskar.toml convert --corner tt --out build/power
+	signoff sim signoff/eskar.toml controller_flow --corner tt --out build/power-flow
+	$(PYTHON) -m eskar.power build/power/spec/convert/tt/run.log build/power-flow/spec/controller_flow/tt/command.log \
+		doc/power_rate.png "power against rate, convert and controller flow at tt"
 
 # the model over 64 fixed seeds at each corner, summarised in doc/model_sweep.csv
 SWEEP_CORNERS := tt slow fast

@@ -19,6 +19,9 @@ from eskar import blockrun  # noqa: E402
 from eskar.mismatch import draw_array  # noqa: E402
 
 CAPACITORS = ["m5", "m4", "m3", "m2"]
+# rst_n is released between edges 4 and 5, and with one repeat the first frame tracks from edge 110,
+# after the 16-cycle wait, 88 calibration cycles and the two that store the last correction
+FIRST_TRACK = 110
 HALF_LSB_MV = 1200 / 2048
 RESULT = re.compile(
     r"eskar_ctrl calibration: d_os (\S+) d_mis (\S+) (\S+) (\S+) (\S+) d_cal (\S+) (\S+) (\S+) (\S+) cal_error (\d)"
@@ -48,7 +51,7 @@ def write_deck(run, sigma, top_rst_delay):
         link.unlink()
     link.symlink_to(ROOT)
 
-    stop = (5 + 104 + 5) / run["fclk"]
+    stop = (FIRST_TRACK + 4) / run["fclk"]
     replace = {
         "$TOP_RST_DELAY": f"{top_rst_delay}",
         "$STOP": f"{stop:.6e}",
@@ -80,12 +83,13 @@ def read_waves(path):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def release_edges(time, top_rst, vdd, count, after):
+def release_edges(time, top_rst, vdd, count, after, before):
     high = top_rst > vdd / 2
     falls = np.nonzero(high[:-1] & ~high[1:])[0]
 
-    # the power-up from zero can glitch top_rst before the reset is released
-    falls = falls[time[falls + 1] > after]
+    # the power-up from zero can glitch top_rst before the reset is released, and the first frame's
+    # tracking releases it once calibration is done
+    falls = falls[(time[falls + 1] > after) & (time[falls + 1] < before)]
     if falls.size != count:
         fail(f"expected {count} releases of top_rst, found {falls.size}")
     return time[falls + 1]
@@ -134,7 +138,7 @@ def main():
     results = controller_results(text)
     time, difference, top_rst = read_waves(run["dir"] / "calibrate.dat")
     period = 1 / run["fclk"]
-    releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS), 5 * period)
+    releases = release_edges(time, top_rst, run["vdd"], 1 + 2 * len(CAPACITORS), 5 * period, FIRST_TRACK * period)
     residues, half_lsb, offset = expected_codes(time, difference, releases, period)
     measured = {name: results[f"d_mis_{name}"] for name in CAPACITORS}
 

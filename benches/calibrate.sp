@@ -6,6 +6,10 @@ eskar calibrate bench
 .param top_rst_delay=$TOP_RST_DELAY
 vip vip_src 0 {vcm}
 vin vin_src 0 {vcm}
+* continuous conversion, never powered down
+vpd pd 0 0
+vcont cont 0 {vdd}
+vstart start 0 0
 .control
 set num_threads=1
 set xtrtol=7

@@ -15,7 +15,7 @@ rclock_swapped clock clk_swapped 50
 * positive overdrive
 xarray top_p mid_p top_n mid_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 0 cdac
-xdut top_p top_n clk outp outn vdd 0 comparator
+xdut top_p top_n clk vdd outp outn vdd 0 comparator
 xload_p load_p outp vddd 0 sg13g2_buf_1
 xload_n load_n outn vddd 0 sg13g2_buf_1
 
@@ -23,7 +23,7 @@ xload_n load_n outn vddd 0 sg13g2_buf_1
 xarray_swapped swap_top_p swap_mid_p swap_top_n swap_mid_n
 + swap_bp_p0 swap_bp_p1 swap_bp_p2 swap_bp_p3 swap_bp_p4 swap_bp_p5 swap_bl_p1 swap_bl_p2 swap_bl_p3 swap_bl_p4 swap_bl_p5
 + swap_bp_n0 swap_bp_n1 swap_bp_n2 swap_bp_n3 swap_bp_n4 swap_bp_n5 swap_bl_n1 swap_bl_n2 swap_bl_n3 swap_bl_n4 swap_bl_n5 0 cdac
-xdut_swapped swap_top_n swap_top_p clk_swapped swap_outp swap_outn vdd 0 comparator
+xdut_swapped swap_top_n swap_top_p clk_swapped vdd swap_outp swap_outn vdd 0 comparator
 xload_swapped_p swap_load_p swap_outp vddd 0 sg13g2_buf_1
 xload_swapped_n swap_load_n swap_outn vddd 0 sg13g2_buf_1
 

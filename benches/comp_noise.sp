@@ -22,7 +22,7 @@ vin in vcm dc 0 ac 1
 * clocked copy, balanced inputs
 vclock clock 0 pulse({vdd} 0 1n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 rclock clock clk 50
-xdut vcm vcm clk outp outn vdd 0 comparator
+xdut vcm vcm clk vdd outp outn vdd 0 comparator
 xload_p load_p outp vddd 0 sg13g2_buf_1
 xload_n load_n outn vddd 0 sg13g2_buf_1
 
@@ -32,7 +32,7 @@ xload_n load_n outn vddd 0 sg13g2_buf_1
 * 1 nH through the transient, because 1 kH there stops it with timestep too small.
 vclock_held clock_held 0 dc 0
 rclock_held clock_held clk_held 50
-xheld top_p top_n clk_held held_outp held_outn vdd 0 comparator
+xheld top_p top_n clk_held vdd held_outp held_outn vdd 0 comparator
 xload_held_p held_load_p held_outp vddd 0 sg13g2_buf_1
 xload_held_n held_load_n held_outn vddd 0 sg13g2_buf_1
 vhold_int hold_int 0 dc {vdd/2}
@@ -76,7 +76,7 @@ rbl_n5 bl_n5 vcm {rref}
 * held latch, preamplifier outputs forced
 vclock_latch clock_latch 0 dc 0
 rclock_latch clock_latch clk_latch 50
-xlatch vcm vcm clk_latch latch_outp latch_outn vdd 0 comparator
+xlatch vcm vcm clk_latch vdd latch_outp latch_outn vdd 0 comparator
 xload_latch_p latch_load_p latch_outp vddd 0 sg13g2_buf_1
 xload_latch_n latch_load_n latch_outn vddd 0 sg13g2_buf_1
 vforce_p force_p 0 dc {vdd/2} ac 1

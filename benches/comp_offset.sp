@@ -13,7 +13,7 @@ rclock clock clk 50
 
 xarray top_p mid_p top_n mid_n bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bl_p1 bl_p2 bl_p3 bl_p4 bl_p5
 + bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5 bl_n1 bl_n2 bl_n3 bl_n4 bl_n5 0 cdac
-xdut top_p top_n clk outp outn vdd 0 comparator
+xdut top_p top_n clk vdd outp outn vdd 0 comparator
 xload_p load_p outp vddd 0 sg13g2_buf_1
 xload_n load_n outn vddd 0 sg13g2_buf_1
 

@@ -52,9 +52,23 @@ def capacitances():
     return values
 
 
+def cell_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+    for path in models:
+        if not path.is_file():
+            fail(f"no cell model {path}")
+    return models
+
+
 def compile_and_run(folder, top, sources, parameters):
     vvp = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + [str(ROOT / path) for path in sources]
+    # the kit's models go last, so that their timescale does not carry over to the project's files
+    command = (["iverilog", "-g2012", "-gno-specify", "-s", top, "-o", str(vvp)]
+               + [str(ROOT / path) for path in sources] + [str(path) for path in cell_models()])
     status = subprocess.run(command, capture_output=True, text=True)
     if status.returncode != 0:
         fail(f"iverilog on {top} failed: {status.stderr.strip()}")

@@ -1,5 +1,6 @@
-"""Line fit of the convert bench's eight codes, printed as code_error_lsb, and the model's codes
-on the same inputs with the same capacitances and offset, printed as model_error_lsb."""
+"""Line fit of the convert bench's ten codes (eight back to back, two single), printed as
+code_error_lsb, and the model's codes on the same inputs with the same capacitances and offset,
+printed as model_error_lsb."""
 
 import os
 import re
@@ -15,6 +16,8 @@ from eskar.metrics import read_codes  # noqa: E402
 
 CALIBRATION = re.compile(r"^eskar_ctrl calibration: d_os (\S+) ", re.MULTILINE)
 NOISELESS = {name: 0.0 for name in model.SCALARS}
+BACK_TO_BACK = 8
+CONVERSIONS = 10
 
 
 def model_codes(folder, log, volts):
@@ -52,13 +55,17 @@ def main():
             volts.append(float(fields[2]))
             codes.append(float(fields[3]))
             times.append(float(fields[4]))
-    if len(codes) != 8:
-        raise SystemExit(f"convert_post: expected 8 conversions in {folder / 'run.log'}, found {len(codes)}")
-    # a failed meas keeps its old value, so each eoc must come one frame after the last
-    frame = 12 / float(os.environ["SIGNOFF_FCLK"])
-    for earlier, later in zip(times, times[1:]):
-        if abs(later - earlier - frame) > 0.1 * frame:
-            raise SystemExit(f"convert_post: eoc at {earlier:.4g} s and {later:.4g} s are not one frame apart")
+    if len(codes) != CONVERSIONS:
+        raise SystemExit(f"convert_post: expected {CONVERSIONS} conversions in {folder / 'run.log'}, found {len(codes)}")
+    # a failed meas keeps its old value, so each eoc must come one frame after the last in continuous
+    # conversion, and a single frame after an idle of at least 20 cycles
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    for number, (earlier, later) in enumerate(zip(times, times[1:]), 2):
+        if number <= BACK_TO_BACK:
+            if abs(later - earlier - 12 * period) > 1.2 * period:
+                raise SystemExit(f"convert_post: eoc at {earlier:.4g} s and {later:.4g} s are not one frame apart")
+        elif later - earlier < 32 * period:
+            raise SystemExit(f"convert_post: single frame at {later:.4g} s follows the last eoc too closely")
 
     try:
         predicted = model_codes(folder, log, volts)

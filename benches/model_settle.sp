@@ -23,7 +23,7 @@ rclk clk_src clk 50
 
 * a second comparator on the running clock gives the strobe's delay after the falling edge
 rclk_strobe run clk_strobe 50
-xstrobe vcm vcm clk_strobe strobe_p strobe_n vdd 0 comparator
+xstrobe vcm vcm clk_strobe vdd strobe_p strobe_n vdd 0 comparator
 
 * l5 steps at edge 21, m1 at edge 22 and m5 at edge 23, each arriving tctrl after its edge
 * the small steps come first, while the comparator's preamplifier is near balance
@@ -41,7 +41,7 @@ xbone up6 one_in vddd 0 sg13g2_buf_1
 xbup up10 up_in vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
-xdut vip vin vrefp vrefn vcm clk track top_rst
+xdut vip vin vrefp vrefn vcm clk vdd vdd track top_rst
 + lo lo lo lo up4 lo up6 lo lo lo up10
 + lo lo lo lo lo lo lo lo lo lo lo
 + cmp cmpb vdd 0 eskar_core

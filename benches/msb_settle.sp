@@ -33,7 +33,7 @@ xbup up10 up_in vddd 0 sg13g2_buf_1
 xbdn dn10 zero vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
-xdut vip vin vrefp vrefn vcm clk track top_rst
+xdut vip vin vrefp vrefn vcm clk vdd vdd track top_rst
 + lo lo lo lo lo lo lo lo lo lo up10
 + lo lo lo lo lo lo lo lo lo lo dn10
 + cmp cmpb vdd 0 eskar_core

@@ -42,7 +42,7 @@ xbtr track track_in vddd 0 sg13g2_buf_1
 xbrst top_rst trst_in vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
-xdut vip vin vrefp vrefn vcm clk track top_rst
+xdut vip vin vrefp vrefn vcm clk vdd vdd track top_rst
 + lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo
 + cmp cmpb vdd 0 eskar_core

@@ -27,7 +27,7 @@ xbtr track zero vddd 0 sg13g2_buf_1
 xbrst top_rst vddd vddd 0 sg13g2_buf_1
 
 * the sampler with the array on its switches; the drivers and the comparator load neither vb nor tg
-xsam vip vin clk track top_rst holdb
+xsam vip vin clk vdd track top_rst holdb
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
 + top_p top_n mid_p mid_n vcm vdd 0 sampler
 xarray top_p mid_p top_n mid_n

@@ -44,7 +44,7 @@ xbpre preset pre_in vddd 0 sg13g2_buf_1
 xblsb lsb lsb_in vddd 0 sg13g2_buf_1
 xbz lo zero vddd 0 sg13g2_buf_1
 
-xsam vip vin clk track top_rst holdb
+xsam vip vin clk vdd track top_rst holdb
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
 + top_p top_n mid_p mid_n vcm vdd 0 sampler
 
@@ -63,7 +63,7 @@ xdrv7 lo lo holdb bp_p2 bp_n2 vrefp vrefn vcm vdd 0 driver_u2
 xdrv8 lo lo holdb bp_p3 bp_n3 vrefp vrefn vcm vdd 0 driver_u4
 xdrv9 preset lo holdb bp_p4 bp_n4 vrefp vrefn vcm vdd 0 driver_u8
 xdrv10 lo lo holdb bp_p5 bp_n5 vrefp vrefn vcm vdd 0 driver_u16
-xcomp top_p top_n clk cmp cmpb vdd 0 comparator
+xcomp top_p top_n clk vdd cmp cmpb vdd 0 comparator
 
 .control
 set num_threads=1

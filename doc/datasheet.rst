@@ -24,7 +24,7 @@ digitally. One 120 MHz clock runs a 12-cycle frame.
                   |     |          +------^------+                         |
                   |     |            up[10:0] dn[10:0]                     |
                +--+-----+-----------------+-----------------------------+  |
-               |  eskar_ctrl: SAR sequence, calibration, D_cal           |<-+-- clk, rst_n, cal_repeats
+               |  eskar_ctrl: SAR sequence, calibration, D_cal           |<-+-- clk, rst_n, cal_repeats, pd, cont, start
                +-------------------------------------------------------+--> code[9:0], eoc, cal_done, cal_error
 
 Pins
@@ -52,6 +52,15 @@ Pins
    * - ``cal_repeats[1:0]``
      - in
      - Repeats of each calibration measurement: 1, 2, 4 or 8 (0 to 3). Held static.
+   * - ``pd``
+     - in
+     - Power-down, active high, asynchronous. Calibration results are kept.
+   * - ``cont``
+     - in
+     - 1: frames back to back. 0: one frame for each rising edge of ``start``. Asynchronous.
+   * - ``start``
+     - in
+     - In single mode a rising edge starts one frame. Asynchronous.
    * - ``code[9:0]``
      - out
      - Corrected code, offset binary, saturated at 0 and 1023.
@@ -60,7 +69,7 @@ Pins
      - High for one cycle when ``code`` holds a new conversion.
    * - ``cal_done``
      - out
-     - High once calibration has finished and conversions run.
+     - High once all four corrections are stored. Low only after reset.
    * - ``cal_error``
      - out
      - Set when the comparator's offset exceeds 20 calibration codes.
@@ -133,6 +142,89 @@ repeats cycles, 0.87 us with one repeat and 3.1 us with the default of four.
 
 From M5 down, D_cal = (D_mis less the sum of D_cal above) / 2, kept with four
 fractional bits.
+
+Modes
+~~~~~
+
+``pd``, ``cont`` and ``start`` each pass a two-flop synchronizer, so each
+takes effect on the second or third rising edge after it changes. With
+``cont`` high the controller runs frames back to back, as above. With
+``cont`` low it idles after calibration with the top plates reset and every
+plate at VCM, the comparator's bias and strobe off and the booster pumped in
+one cycle of 16 only. A rising edge of ``start`` in idle raises the
+comparator's enable for one cycle, then runs one frame. ``track`` rises 3 to
+4 cycles after ``start``, the bias cycle included, and ``eoc`` 11 cycles
+after ``track``, so a code is ready 14 to 15 cycles after ``start``. A single frame pumps the booster in
+its bias, tracking and hold cycles only, and stops the comparator for its
+reset cycle. ``start`` is ignored until ``cal_done``, during calibration,
+during a frame, during the wake-up from power-down and during the bias cycle.
+An edge of ``start`` in the last two cycles of a frame reaches the
+controller after the frame has ended and starts the next one.
+
+``cont`` is read in a frame's last bit cycle. A fall lets the running frame
+finish, a rise in idle starts frames after the bias cycle, as a ``start``
+does.
+
+``pd`` high abandons a frame or a calibration at once, with no ``eoc``.
+Every plate goes to VCM, the top plates are reset, and the comparator's bias
+and strobe and the booster stop, while the controller's synchronizers and
+its wake counter keep the clock. On ``pd``'s release the controller counts
+12 cycles with the booster and the comparator running and the top plates
+reset, which covers the wake-up below at every corner, then converts (with
+``cont`` high) or idles. If calibration had not finished, including a reset
+released while ``pd`` was high, it starts again from its 16-cycle wait
+instead.
+
+.. list-table:: Modes (signoff sim runs of 2026-12-22 on this change, whole core extracted)
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Power-down current, analog supply and references (at most 1 uA at tt)
+     - 0.408 uA
+     - 0.263 uA
+     - 2.432 uA
+   * - Wake-up from power-down until vb, the top gate and the bias stay within 2% (at most 12)
+     - 5
+     - 9
+     - 4
+   * - Bias within 2% after ``comp_en`` rises
+     - 6.6 ns
+     - 8.7 ns
+     - 5.3 ns
+   * - Analog idle power, single mode, clock running (at most 25 uW at tt)
+     - 5.32 uW
+     - 4.23 uW
+     - 8.07 uW
+   * - Analog energy of one single frame above idle, bias cycle included (at most 24 pJ at tt)
+     - 23.30 pJ
+     - 13.66 pJ
+     - 40.39 pJ
+   * - Controller power: continuous, single-mode idle, power-down
+     - 909.8, 296.4, 220.0 uW
+     - -
+     - -
+
+The analog power at a rate f in single mode is the idle power plus the
+frame energy times f, and the controller's power is taken as proportional to
+the rate between its idle and continuous figures. That line gives 238 uW of
+analog power at 10 MS/s, below the 296 uW of continuous conversion, because a
+single frame pumps the booster only while it tracks and rests the comparator
+in its reset cycle. At 10 MS/s in continuous conversion the macro draws
+1206 uW (296 uW analog, 910 uW controller), and at 100 kS/s in single mode
+310 uW, of which 296 uW is the controller's idle power, nearly all of it its
+free-running clock network. The frame energy is 23.3 pJ at tt against the
+24 pJ allowed, and higher at fast (40.4 pJ, 1.32 V and 85 C), where the
+preamplifier's bias current rises.
+
+.. image:: power_rate.png
+   :alt: the macro's power against the conversion rate
+
+``make power-plot`` runs the convert bench and the controller's flow at tt and
+redraws this plot with eskar/power.py.
 
 Specification and results
 -------------------------
@@ -558,24 +650,39 @@ The model is driven by model/eskar_model_run.sv, whose plusargs are:
 Controller
 ----------
 
-The controller (rtl/eskar_ctrl.sv) runs the conversion and calibration
-sequences from ``clk``. Its own testbench runs it around the core model
-(``controller`` bench): calibration with each ``cal_repeats``, eight
-conversions checked against the codes that the model's capacitances
-predict, ``cal_error`` for an offset beyond 20 codes, and the outputs'
-protocol on every cycle, ``top_rst`` never high while ``track`` is. A reset
-test drives every input unknown, asserts reset, and counts output bits that
-are unknown at any nanosecond after it, through calibration and the first
-frames.
+The controller (rtl/eskar_ctrl.sv) runs the conversion, calibration and
+mode sequences from ``clk``. Its own testbench runs it around the core model
+(``controller`` bench): calibration with each ``cal_repeats``, conversions
+checked against the codes that the model's capacitances predict,
+``cal_error`` for an offset beyond 20 codes, and the outputs' protocol on
+every cycle, ``top_rst`` never high while ``track`` is. For the modes it
+resets with ``pd`` high, raises ``pd`` in every cycle of a one-repeat
+calibration, at a stride of 11 cycles through a four-repeat one and in every
+cycle of a frame, raises ``start`` during frames and calibration, changes
+``cont`` between frames, and sweeps ``start`` and ``pd`` over 18 phases of
+the clock period. A reset test drives every input unknown, asserts reset,
+and counts output bits that are unknown at any nanosecond after it, through
+calibration and the first frames.
+
+The clock reaches the registers through seven of the kit's clock-gating
+cells (``sg13g2_lgcp_1``). The sequencer stops in idle and power-down, the
+correction, code and plate registers are clocked only in the steps that
+change them, and the calibration registers only during calibration. The
+synchronizers, the wake counter's state and the two analog enables run on
+the free clock.
 
 The stock OpenROAD flow for ihp-sg13g2 (flow/) routes it at 120 MHz, and
 OpenSTA times the routed netlist at the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5% derate. Every analog control must
 arrive within ``tctrl`` of the rising edge at the ``clk`` pin, clock tree
 included: 1.4 ns at slow and 0.7 ns at fast. ``cmp`` arrives 6.9 ns after
-the edge at worst.
+the edge at worst. The clock trees are built without latency balancing, so
+that the free-running registers that drive ``boost_en`` and ``comp_en`` keep
+their budget. The power comes from a gate-level simulation of the routed
+netlist with the kit's cell models, one window of 640 cycles a mode, read by
+OpenSTA's power analysis at the typical corner.
 
-.. list-table:: Routed controller (CI run of a8998ef)
+.. list-table:: Routed controller (signoff sim of controller_flow, 2026-12-22, this change)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -583,33 +690,38 @@ the edge at worst.
      - Value
      - Unit
    * - Worst setup slack, slow and fast
-     - 0.128, 0.095
+     - 0.081, 0.081
      - ns
    * - Worst hold slack, slow and fast
-     - 0.367, 0.127
+     - 0.217, 0.053
      - ns
    * - Violations after detailed routing
      - 0
      -
    * - Standard-cell area
-     - 28458
+     - 30084
      - um\ :sup:`2`
    * - Cells, of them flip-flops
-     - 1834, 209
+     - 2027, 220
      -
-   * - Power at 120 MHz, typical corner, vectorless estimate
-     - 2711
+   * - Power in continuous conversion, typical corner
+     - 909.8
+     - uW
+   * - Of it clock tree, flip-flops and logic
+     - 251.5, 372.1, 286.2
+     - uW
+   * - Power in single-mode idle and in power-down, clock running
+     - 296.4, 220.0
      - uW
    * - Flow run time on two threads
-     - 5.8
+     - 3.9
      - minutes
 
-The controller's power is a vectorless estimate, and it is reported apart
-from the analog blocks. In the flow's final report of the run above, the
-clock tree takes about 40% of the power and the flip-flops about 48%, and
-nothing is clock-gated. The analog blocks draw 0.278 mW with the whole core
-extracted (clean-clone CI run of a8b92b7), against 0.237 mW with the
-schematic blocks.
+In idle and power-down nearly all of the controller's power is its
+free-running clock network: the tree up to the clock gates, the gates' own
+clock pins, the synchronizers and the power sequencer. It scales with the
+clock, not with the conversion rate, and it is reported apart from the
+analog blocks.
 
 Capacitor array
 ---------------
@@ -719,7 +831,7 @@ configurations in signoff/ at once. signoff/eskar.toml holds every row above
 at tt, slow and fast on the whole core extracted. signoff/cdac.toml,
 signoff/comparator.toml, signoff/sampler.toml and signoff/driver.toml each
 hold one drawn block alone: DRC, LVS and one row on its extracted netlist
-(for the array also the ``mid`` rule). Five planted faults, each a patch
+(for the array also the ``mid`` rule). Six planted faults, each a patch
 applied to a copy, must turn a passing item into a failing one:
 
 .. list-table::
@@ -746,6 +858,10 @@ applied to a copy, must turn a passing item into a failing one:
      - the larger bootstrap capacitor typed as 3.7 um in the sampler's
        layout script, its digits swapped
      - the sampler's LVS
+   * - ``cal_done_early``
+     - ``cal_done`` set when the last capacitor's residue starts instead of
+       when its correction is stored
+     - controller testbench
 
 In the clean-clone CI run of a8b92b7 all five were caught (comparator noise
 0.764 to 0.780 mV, model SNDR 32.19 to 32.28 dB in all six runs, 42

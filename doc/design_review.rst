@@ -310,9 +310,9 @@ Third review
 
 Once the specification was met, the landed design was read again, and the
 steps that draw the remaining blocks, add power modes and assemble the macro
-were reviewed by one reviewer who had no part in them. The rows below are
-the ones that the drawing of the comparator, sampler and drivers covers.
-The others (V3, V4 and B1 to B5) belong to the power modes.
+were reviewed by one reviewer who had no part in them. V1, V2, B6 and B7
+came with the drawing of the comparator, sampler and drivers, and V3, V4
+and B1 to B5 with the power modes.
 
 .. list-table::
    :header-rows: 1
@@ -351,6 +351,84 @@ The others (V3, V4 and B1 to B5) belong to the power modes.
        LSB). With the whole core drawn, in the clean-clone CI run of
        a8b92b7, the second sample at fast skipped code 192 at the same M2
        transition with a gap of +0.0625 LSB.
+   * - V3
+     - The routed controller drew about 2.7 mW (vectorless) against 0.24 mW
+       for the analog core, so the macro's power was more than ten times its
+       analog figure and nothing in it scaled with the rate.
+     - high
+     - The controller's clock is gated by seven ``sg13g2_lgcp_1`` cells, and
+       its power in each mode comes from a gate-level simulation of the
+       routed netlist, read by the flow's power analysis.
+     - ``controller_flow``: 909.8 uW in continuous conversion
+       (``controller_power``, at most 1000 uW), 296.4 uW in
+       single-mode idle and 220.0 uW in power-down, at the typical
+       corner (signoff sim of controller_flow, 2026-12-22, this change).
+   * - V4
+     - The comparator's static preamplifier drew about 150 uW whether or not
+       a frame ran.
+     - medium
+     - ``comp_en`` cuts its bias and stops its strobe outside frames in single
+       mode and in power-down.
+     - ``idle_power`` (5.32 uW) and ``frame_energy`` (23.30 pJ) at tt
+       from the convert bench (signoff sim of convert, 2026-12-22, this change).
+   * - B1
+     - A single frame would start on a comparator whose bias is still off,
+       so the sign bit would see another offset than the later bits, and the
+       preamplifier's common-mode fall would reach the floating top plates.
+     - high
+     - ``comp_en`` rises one cycle before ``track``, two cycles before the
+       sampling instant, while ``top_rst`` still holds the plates. The drawn
+       bias is within 2% 8.7 ns after ``comp_en`` rises at slow, so it is
+       settled 8 ns before the plates float.
+     - ``wake_up`` ``bias_cycles`` (2 at slow, drawn); the two single
+       conversions after idles of at least 20 cycles in ``convert`` at every
+       corner, which join the conversion row's fit; ``frame_energy``
+       counts the wake-up.
+   * - B2
+     - With ``rst_n`` released while pd is high, calibration would quantize
+       with the comparator off or start converting with no corrections;
+       pd during a residue would leave half a set; start during calibration
+       would not be ignored.
+     - high
+     - ``cal_done`` rises only on the edge that stores the last correction
+       and falls only on reset. Calibration waits for pd to fall, and pd
+       during calibration restarts it from its 16-cycle wait. start is
+       ignored until ``cal_done``, during calibration, frames and wake-ups.
+     - ``controller`` bench: reset with pd high, pd at every cycle of a
+       one-repeat calibration and at a stride of 11 cycles through a
+       four-repeat one, start during calibration and frames. The planted
+       fault ``cal_done_early`` sets ``cal_done`` when the last residue
+       starts, and the bench counts 4597 failures.
+   * - B3
+     - The booster and the comparator's clock chain would keep running
+       between frames, about 52 uW against an idle budget of 25 uW.
+     - medium
+     - The strobe chain stops with the bias (a NOR on ``clk`` in the
+       comparator), and ``boost_en`` pumps the booster once in 16 cycles
+       between single frames. A single frame pumps only in its bias,
+       tracking and hold cycles.
+     - ``idle_power``, 5.32 uW at tt (signoff sim of convert, 2026-12-22, this change).
+   * - B4
+     - About 2.4 mW of the controller was its clock tree and flip-flops,
+       independent of activity and ungated.
+     - high
+     - Seven clock gates, the calibration registers behind their own. Only
+       the synchronizers, the wake counter and the power sequencer that
+       drives the analog enables run on the free clock. Trees are built
+       without latency balancing, so the analog outputs keep their tctrl.
+     - ``controller_flow``: setup and hold slack at slow and fast (setup 0.081 and 0.081 ns, hold 0.217 and 0.053 ns),
+       and the power in three modes above. In power-down the free clock
+       network still draws 220.0 uW.
+   * - B5
+     - start and pd without synchronizers could land in a setup window, so a
+       frame could begin without tracking, or the wake counter and the
+       enables disagree by a cycle.
+     - medium
+     - Two-flop synchronizers on pd, cont and start, constrained like
+       ``rst_n`` in the SDC. start reaches ``track`` 3 to 4 cycles later and
+       pd reaches the power-down state on the second or third edge.
+     - ``controller`` bench: start and pd at 18 phases across the clock
+       period, with the latency held within one cycle and no partial frame.
    * - B6
      - The inverter that drives the MSB drivers' ``off`` pins sat in
        ``eskar_core``, in none of the drawn blocks, so the assembled macro

@@ -520,6 +520,82 @@ Whole-circuit transient three times slower than needed
    XSPICE devices make ngspice cut ``trtol`` from 7 to 1. The benches set
    ``xtrtol`` to 7, which nearly halved the time points of a 200 ns run.
 
+Power modes
+-----------
+
+Booster slow to climb from its precharge diode
+   With only the clock gated by ``boost_en``, the booster took 10 cycles at
+   slow to wake from the level that a long power-down leaves (the schematic
+   ``wake_up`` bench), against 12 allowed and 9 needed for margin once
+   drawn. The transfer PMOS conducts only while its pump node is a threshold
+   above vdd, so vb climbed about 0.1 V a cycle. An NMOS transfer pair gated
+   by the restore pump (qa, qb) now carries vb through the first cycles, and
+   the pump capacitors and the PMOS pair are larger.
+
+Booster spilled vb at the falling clock edge
+   With the larger pump, vb dipped 2.2% at fast at each falling edge, outside
+   the wake-up's 2% band, so the bench counted 33 cycles. One pump phase fell
+   before the other rose, and both transfer PMOS conducted into the falling
+   node. The two phases now come from a NAND latch, so they are never low
+   together, and the ripple is 0.4% on the schematic and 1% drawn.
+
+Restore pump collapsed once drawn
+   The first drawn booster took 24 cycles to wake at slow. The restore pump's
+   nodes carried 6 to 8 fF of wiring and the new NMOS gates against a 13.5 fF
+   capacitor, so their swing fell to about 0.58 V and the pump nodes were no
+   longer restored to vdd. Larger restore capacitors (4.5 um) brought it to
+   10 cycles and a 6 um PMOS pair to 9.
+
+Kicked gates for the booster's PMOS pair
+   Driving the transfer PMOS gates from kicked nodes clamped to vb was tried
+   and dropped. vb settled at 1.35 to 1.63 V at slow, because the kicked
+   gates overlapped the pump edges and leaked vb back.
+
+Comparator bias kick cost MSB settling
+   A 6.5 um MIM that kicks the bias node when ``en`` rises brought the bias
+   within 2% in 1.5 ns, one cycle at every corner drawn, but its load on the
+   bias node added 0.07 ns to the drawn MSB settling at slow, whose margin
+   is thin. A 5 um kick still cost 0.036 ns. The kick was left out, and the
+   drawn bias returns within 2% in 8.5 ns at slow, so the controller raises
+   ``comp_en`` two cycles before the sampling instant.
+
+Comparator's gated clock stage slowed the strobe
+   The first NOR stage that stops the strobe chain, with a 2u/2u PMOS stack,
+   delayed the strobe by 27 ps at slow, which the controller's output budget
+   counts on. The enable PMOS is now 2.5 um, and the strobe delay at slow is
+   within 2 ps of what it was.
+
+Latency buffers in the gated clock trees
+   With the controller's clock gated by seven clock-gating cells, clock tree
+   synthesis delayed the free-running registers to balance them against the
+   gated trees, and that latency came out of the analog outputs' budget
+   (tctrl). The flow now builds the trees without insertion-delay balancing.
+   A tree of small buffers saved about 70 uW but missed tctrl at slow by
+   0.13 ns, so the tree is of ``sg13g2_buf_8`` cells.
+
+Zero-delay loop between the controller's two sequencers
+   The first single-frame enables read the main sequencer's next state in
+   the block that computes the power sequencer's frame and calibration
+   requests, which the main sequencer reads in turn. Icarus re-ran the two
+   blocks at every intermediate assignment and the testbench hung in one
+   time step. Three convert runs that co-simulated that build hung the same
+   way after calibration, for 50 minutes until they were stopped. The
+   enables now read the registered state.
+
+Single frame over its energy budget
+   The first cut of the modes kept the comparator's bias on for four cycles
+   before tracking and ran the booster and the comparator through the whole
+   frame: 33.1 pJ a single frame at tt in a bench that drove the core's
+   controls directly (schematic blocks), against 24 pJ. The comparator then
+   drew 1.57 pJ a cycle with its bias and strobe running, and the enlarged
+   booster 0.52 pJ a cycle, as much whether or not it had charge to
+   deliver. With one bias cycle, the booster pumped only in the bias,
+   tracking and hold cycles and the comparator stopped in the reset cycle,
+   the convert bench gave 24.45 pJ at tt with the whole core extracted. With
+   the booster pumped only while tracking, and the idle pumping left to
+   refill the rest, it gives 23.30 pJ, and the codes of both single frames
+   stayed the same at every corner.
+
 Model
 -----
 

@@ -1,5 +1,6 @@
 """Parameters of the real-number model and its runs in Icarus."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,6 +12,17 @@ from eskar.capacitance import FLOATING, array_capacitors
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "eskar_model_run.sv", ROOT / "model" / "eskar_core_model.sv", ROOT / "rtl" / "eskar_ctrl.sv"]
+# the controller instantiates the kit's clock-gating cell, so its Verilog model compiles with it
+KIT_VERILOG = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
+
+
+def kit_verilog():
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in KIT_VERILOG]
+    for path in paths:
+        if not path.is_file():
+            raise RuntimeError(f"the kit's cell model {path} is missing; is PDK_ROOT set?")
+    return paths
 
 # bit positions 0 to 10 are l1 to l5 and m0 to m5 of each side
 POSITIONS = [f"l{k}" for k in range(1, 6)] + [f"m{k}" for k in range(6)]
@@ -115,7 +127,7 @@ def write_parameters(path, capacitances, scalars):
 def build(folder):
     """Compile the model with the controller's own RTL into folder."""
     target = Path(folder) / "eskar_model_run.vvp"
-    command = ["iverilog", "-g2012", "-s", "eskar_model_run", "-o", str(target)] + [str(path) for path in SOURCES]
+    command = ["iverilog", "-g2012", "-s", "eskar_model_run", "-o", str(target)] + [str(path) for path in SOURCES + kit_verilog()]
     status = subprocess.run(command, capture_output=True, text=True)
     if status.returncode != 0:
         raise RuntimeError(f"iverilog failed: {status.stderr.strip()}")

@@ -23,9 +23,13 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(here)/tracks.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 holds on clock nets too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 holds on clock nets too. CTS would otherwise delay the
+# free-running registers to match the trees behind the clock gates, and that latency
+# comes straight out of the analog outputs' budget, so no delay buffers are inserted.
+# A tree of sg13g2_buf_2 and sg13g2_buf_4 misses tctrl at slow by 0.13 ns.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -no_insertion_delay -buf_list {sg13g2_buf_4 sg13g2_buf_8} \
+  -root_buf sg13g2_buf_8 -sink_clustering_buffer sg13g2_buf_4
 
 # timing repair
 # Repair waits for the post-CTS hook, which reads the SDC again with the tree built.

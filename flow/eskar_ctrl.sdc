@@ -8,7 +8,7 @@ if {[info exists ::env(CTRL_CORNER)]} {
 }
 set tctrl [dict get {slow 1.4 typical 1.0 fast 0.7} $timing_corner]
 
-set analog_outputs [get_ports {track top_rst up[*] dn[*]}]
+set analog_outputs [get_ports {track top_rst up[*] dn[*] boost_en comp_en}]
 set status_outputs [get_ports {code[*] eoc cal_done cal_error}]
 
 # clock
@@ -47,6 +47,10 @@ set_input_delay -clock clk -min [expr {$clk_period / 2}] [get_ports cmp]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# cal_repeats is static while the controller runs and is read only in the wait after reset
+# pd, cont and start each pass a two-flop synchronizer
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports {pd cont start}]
+set_false_path -hold -from [get_ports {pd cont start}]
+
+# cal_repeats is static while the controller runs and is read only in the wait before calibration
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports {cal_repeats[*]}]
 set_false_path -hold -from [get_ports {cal_repeats[*]}]

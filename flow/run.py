@@ -11,6 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import controller_bench  # noqa: E402
+
 PLATFORM = "ihp-sg13g2"
 DESIGN = "eskar_ctrl"
 THREADS = 2
@@ -22,9 +26,13 @@ LIBERTY = {
 }
 
 SESSION_MINUTES = 5
+SIMULATION_MINUTES = 5
 
-FORMATS = {"violations": "d", "cells": "d", "flip_flops": "d", "power_uw": ".1f", "area_um2": ".0f",
-           "flow_minutes": ".1f"}
+# windows of the gate-level testbench, and the figure that each one gives
+MODES = {"continuous": "power_uw", "idle": "idle_power_uw", "pd": "pd_power_uw"}
+WINDOW = re.compile(r"^window (\w+): (\d+) cycles, (\d+) frames, comp_en (\S+), boost_en (\S+)$", re.M)
+
+FORMATS = {"violations": "d", "cells": "d", "flip_flops": "d", "area_um2": ".0f", "flow_minutes": ".1f"}
 
 
 class FlowError(Exception):
@@ -63,6 +71,38 @@ def parse_power_uw(text):
     if total <= 0 or not math.isclose(total, internal + switching + leakage, rel_tol=0.01):
         raise FlowError(f"power report does not add up: {rows[0]}")
     return total * 1e6
+
+
+def parse_power_groups_uw(text):
+    groups = {}
+    for group in ("Sequential", "Combinational", "Clock"):
+        rows = re.findall(rf"^{group}\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+%\s*$", text, re.M)
+        if len(rows) != 1:
+            raise FlowError(f"expected one {group} row in the power report, found {len(rows)}")
+        groups[group.lower()] = parse_number(rows[0]) * 1e6
+    return groups
+
+
+def parse_annotated(text):
+    counts = re.findall(r"^Annotated (\d+) pin activities\.?\s*$", text, re.M)
+    if len(counts) != 1 or int(counts[0]) == 0:
+        raise FlowError("the VCD annotated no pin activity, so the power would be vectorless")
+    return int(counts[0])
+
+
+def parse_window(text, mode):
+    rows = [row for row in WINDOW.findall(text) if row[0] == mode]
+    if len(rows) != 1:
+        raise FlowError(f"the power testbench printed no summary of its {mode} window")
+    _, cycles, frames, comp_en, boost_en = rows[0]
+    cycles, frames = int(cycles), int(frames)
+    # the window must show the mode that it is named for
+    expected = {"continuous": frames * 12 >= cycles - 12 and comp_en == "1" and boost_en == "1",
+                "idle": frames == 0 and comp_en == "0",
+                "pd": frames == 0 and comp_en == "0" and boost_en == "0"}
+    if not expected[mode]:
+        raise FlowError(f"the {mode} window does not show its mode: {rows[0]}")
+    return cycles
 
 
 def parse_tagged(text, names):
@@ -130,8 +170,8 @@ def run_flow(flow_home, work):
     run(command, work / "flow.log")
 
 
-def session_script(results, liberty, reports, corner):
-    lines = [
+def design_lines(results, liberty):
+    return [
         f"read_liberty {liberty}",
         f"read_verilog {results / '6_final.v'}",
         f"link_design {DESIGN}",
@@ -139,6 +179,10 @@ def session_script(results, liberty, reports, corner):
         "set ::clock_tree_built 1",
         f"read_sdc {FLOW / 'eskar_ctrl.sdc'}",
     ]
+
+
+def session_script(results, liberty, reports, corner):
+    lines = design_lines(results, liberty)
     if corner == "typical":
         # cmp is a random decision every cycle, rst_n and cal_repeats hold still
         lines += [
@@ -169,6 +213,61 @@ def session_script(results, liberty, reports, corner):
     return "\n".join(lines) + "\n"
 
 
+# power from activity
+
+# The clock tree has no delay in simulation, so every flip-flop and latch of this copy of the
+# kit's models gets a 0.1 ns clock-to-output delay. A register on a deeper branch of the tree
+# would otherwise see its neighbour's new output on the same edge.
+def cell_models(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FlowError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    source = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = []
+    for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
+        path = source / name
+        if not path.is_file():
+            raise FlowError(f"no cell model {path}")
+        text = path.read_text()
+        if name == "sg13g2_stdcell.v":
+            text, count = re.subn(r"^(\s*)buf \((Q(?:_N)?), (int_fwire_IQN?)\);", r"\1buf #(0.1) (\2, \3);",
+                                  text, flags=re.M)
+            if count == 0:
+                raise FlowError(f"no flip-flop output found in {path}")
+        models.append(folder / name)
+        models[-1].write_text(text)
+    return models
+
+
+def simulate_windows(results, reports):
+    parameters = reports / "controller.par"
+    controller_bench.model.write_parameters(parameters, controller_bench.capacitances(), controller_bench.SCALARS)
+    vvp = reports / "eskar_ctrl_power_tb.vvp"
+    command = (["iverilog", "-g2012", "-gno-specify", "-s", "eskar_ctrl_power_tb", "-o", str(vvp),
+                str(ROOT / "tb" / "eskar_ctrl_power_tb.sv"), str(ROOT / "model" / "eskar_core_model.sv"),
+                str(results / "6_final.v")] + [str(path) for path in cell_models(reports)])
+    run(command, reports / "power_tb_compile.log", SIMULATION_MINUTES)
+    vcds = {}
+    for mode in MODES:
+        vcd = reports / f"{mode}.vcd"
+        text = run(["vvp", "-n", str(vvp), f"+model={parameters}", "+seed=7", f"+window={mode}", f"+vcd={vcd}"],
+                   reports / f"power_tb_{mode}.log", SIMULATION_MINUTES)
+        parse_window(text, mode)
+        if not vcd.is_file():
+            raise FlowError(f"the power testbench wrote no {vcd}")
+        vcds[mode] = vcd
+    return vcds
+
+
+def activity_script(results, liberty, reports, vcd, mode):
+    lines = design_lines(results, liberty) + [
+        f"read_vcd -scope eskar_ctrl_power_tb/dut {vcd}",
+        f"report_power -digits 6 > {reports / f'power_{mode}.rpt'}",
+        "report_power -digits 6",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def judge(flow_home, work):
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
@@ -187,10 +286,24 @@ def judge(flow_home, work):
         text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                    reports / f"{corner}.log", SESSION_MINUTES, env)
         if corner == "typical":
-            power_uw = parse_power_uw(text)
+            vectorless_uw = parse_power_uw(text)
             design = parse_tagged(text, ("cells", "flip_flops", "area_um2"))
         else:
             slacks[corner] = parse_slacks(text)
+
+    power = {}
+    liberty = flow_home / "platforms" / PLATFORM / "lib" / LIBERTY["typical"]
+    for mode, vcd in simulate_windows(results, reports).items():
+        script = reports / f"power_{mode}.tcl"
+        script.write_text(activity_script(results, liberty, reports, vcd, mode))
+        env = dict(os.environ, CTRL_CORNER="typical")
+        text = run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                   reports / f"power_{mode}.log", SESSION_MINUTES, env)
+        parse_annotated(text)
+        power[MODES[mode]] = parse_power_uw(text)
+        if mode == "continuous":
+            for group, value in parse_power_groups_uw(text).items():
+                power[f"power_{group}_uw"] = value
 
     metrics_file = logs / "5_2_route.json"
     try:
@@ -201,7 +314,8 @@ def judge(flow_home, work):
     return {
         **combine(slacks),
         "violations": route_violations(metrics),
-        "power_uw": power_uw,
+        **power,
+        "vectorless_power_uw": vectorless_uw,
         "area_um2": design["area_um2"],
         "cells": int(design["cells"]),
         "flip_flops": int(design["flip_flops"]),
@@ -223,9 +337,13 @@ def main():
     figures = judge(Path(flow_home), work)
     figures["flow_minutes"] = (time.monotonic() - start) / 60
 
-    print("power_uw is at the typical corner (1.2 V, 25 C), vectorless")
+    print("power_uw, idle_power_uw and pd_power_uw are at the typical corner (1.2 V, 25 C), from the activity of "
+          "the gate-level testbench tb/eskar_ctrl_power_tb.sv in continuous conversion, single-mode idle and "
+          "power-down")
+    print("power_clock_uw, power_sequential_uw and power_combinational_uw split power_uw, and "
+          "vectorless_power_uw has cmp toggling every other cycle")
     for name, value in figures.items():
-        print(f"{name} = {value:{FORMATS.get(name, '.3f')}}")
+        print(f"{name} = {value:{FORMATS.get(name, '.1f' if name.endswith('_uw') else '.3f')}}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ HALF = 0.1
 SOURCE_BAR = 0.9
 DRAIN_BAR = 0.35
 
+ENABLE_Y = 14.5
 VSS_PREAMP = 6.95
 VDD_PREAMP = 10.75
 PRE_Y = 21.3
@@ -272,9 +273,31 @@ def draw_preamp(drawing):
     # bias resistor above the loads
     rhigh_y = 13.5
     resistor(drawing, "rhigh", 0.5, 12.5, 6.25, rhigh_y, 90)
-    for x, end in ((6.53, VDD_PREAMP), (-6.53, bias_y)):
+    for x in (6.53, -6.53):
         drawing.stack("Metal1", "Metal3", x, rhigh_y + 0.25)
-        drawing.riser(x, end, rhigh_y + 0.25)
+    drawing.riser(-6.53, bias_y, rhigh_y + 0.25)
+
+    # bias switch right of the resistor, in its own well
+    switch = drawing.place(drawing.transistor("pmos", 4, 0.13, 4), 9.0, 13.6)
+    drawing.hwire("metal2", switch["s"][0], 16.5, switch["s"][2])
+    drawing.via("Metal2", "Metal3", 16.5, switch["s"][2])
+    tap(drawing, "ntap1", 12.3, 14.1)
+    drawing.vwire("metal2", 12.3, switch["s"][2], 14.1)
+    drawing.box("nwell", 8.69, 13.29, 13.04, 14.91)
+    drawing.riser(6.53, rhigh_y + 0.25, switch["d"][2])
+    drawing.hwire("metal2", 6.53, switch["d"][0], switch["d"][2])
+
+    # bias pull-down left of the resistor
+    pull = drawing.place(drawing.transistor("nmos", 0.5, 0.13, 1), -9.5, 13.4)
+    drawing.hwire("metal2", pull["d"][0], -6.53, pull["d"][2])
+    drawing.vwire("metal2", -6.53, rhigh_y + 0.25, pull["d"][2])
+    drawing.hwire("metal2", pull["s"][0], -17.3, pull["s"][2])
+    drawing.via("Metal2", "Metal3", -17.3, pull["s"][2])
+
+    # en_b from the logic row to both gates
+    for x, y in (switch["g"], pull["g"]):
+        drawing.stack("Metal2", "Metal4", x, y)
+        drawing.vwire("metal4", x, y, ENABLE_Y)
 
     # output columns from the neutralization capacitors up to the latch
     for sign, cross in ((-1, -10.0), (1, -9.2)):
@@ -416,14 +439,14 @@ def draw_logic(drawing):
     drawing.box("nwell", -15.5, LOGIC_P - 0.5, 15.5, LOGIC_P + 3.6)
 
     # clock buffer
-    sizes = [((0.5, 0.13, 1), (1, 0.13, 1)), ((0.5, 0.5, 1), (1, 0.5, 1)), ((0.5, 0.5, 1), (1, 0.5, 1)),
+    sizes = [((0.5, 0.13, 1), (2, 0.13, 1)), ((0.5, 0.5, 1), (1, 0.5, 1)), ((0.5, 0.5, 1), (1, 0.5, 1)),
              ((1, 0.13, 1), (2, 0.13, 1)), ((3, 0.13, 1), (6, 0.13, 2))]
     outputs = []
     previous = None
     for stage, (n_size, p_size) in enumerate(sizes):
         x = -7.46 + 3.0 * stage
         nmos, pmos = inverter(drawing, x, False, n_size, p_size)
-        supplies(drawing, nmos, pmos)
+        supplies(drawing, nmos, pmos, pmos_source=stage > 0)
         gate = nmos["g"][0]
         drawing.riser(gate, nmos["g"][1], pmos["g"][1])
         out = nmos["d"][0]
@@ -436,6 +459,8 @@ def draw_logic(drawing):
             drawing.label("metal3", "clk", gate, 29.0)
         previous = out
         outputs.append((out, pmos["d"][2]))
+        if stage == 0:
+            first_stage = nmos, pmos
 
     # loads on clk1 to clk3
     for (out, top), centre in zip(outputs[:3], (-6.9, -2.3, 2.3)):
@@ -447,6 +472,44 @@ def draw_logic(drawing):
         drawing.box("topmetal1", centre - 0.82, JOG_Y, centre + 0.82, MIM_Y - 1.0)
         mim(drawing, 3.1, centre, MIM_Y)
     drawing.box("metal5", -17.6, MIM_Y - 0.5, 17.6, MIM_Y + 0.5)
+
+    # The first stage is a nor. Its en_b devices and the enable inverter sit left of the row.
+    drawing.hwire("metal2", -23.7, -17.3, VSS_LOGIC)
+    drawing.hwire("metal2", -23.7, -16.5, VDD_LOGIC)
+    drawing.box("nwell", -24.6, LOGIC_P - 0.5, -18.6, LOGIC_P + 3.6)
+    tap(drawing, "ptap1", -23.6, VSS_LOGIC)
+    tap(drawing, "ntap1", -23.6, LOGIC_P + 2.2)
+    drawing.box("metal2", -23.6 - 0.145, LOGIC_P + 2.2, -23.6 + 0.145, VDD_LOGIC)
+    enable_n, enable_p = inverter(drawing, -19.8, False, (0.5, 0.13, 1), (1, 0.13, 1))
+    supplies(drawing, enable_n, enable_p)
+    drawing.riser(enable_n["g"][0], enable_n["g"][1], enable_p["g"][1])
+    drawing.label("metal3", "en", enable_n["g"][0], 29.0)
+    enable_b = enable_n["d"][0]
+    drawing.riser(enable_b, enable_n["d"][2], enable_p["d"][2])
+    drawing.vwire("metal3", enable_b, ENABLE_Y, enable_n["d"][2])
+    drawing.via("Metal3", "Metal4", enable_b, ENABLE_Y)
+    drawing.hwire("metal4", enable_b, 8.6, ENABLE_Y)
+
+    off_n, enable_stack = inverter(drawing, -22.0, False, (0.5, 0.13, 1), (2.5, 0.13, 1))
+    supplies(drawing, off_n, enable_stack)
+    gate = off_n["g"][0]
+    drawing.riser(gate, off_n["g"][1], enable_stack["g"][1])
+    drawing.hwire("metal2", gate, enable_b, LINK_Y)
+    drawing.via("Metal2", "Metal3", gate, LINK_Y)
+    drawing.via("Metal2", "Metal3", enable_b, LINK_Y)
+
+    # clk1 and the stack node across to the first stage on metal4
+    nmos, pmos = first_stage
+    drain = off_n["d"][0]
+    drawing.stack("Metal2", "Metal4", drain, off_n["d"][2])
+    drawing.hwire("metal4", drain, nmos["d"][0], off_n["d"][2])
+    drawing.via("Metal3", "Metal4", nmos["d"][0], nmos["d"][2])
+    drain = enable_stack["d"][0]
+    source = pmos["s"][0]
+    drawing.stack("Metal2", "Metal4", drain, enable_stack["d"][2])
+    drawing.vwire("metal4", drain, enable_stack["d"][2], pmos["s"][2])
+    drawing.hwire("metal4", drain, source, pmos["s"][2])
+    drawing.stack("Metal2", "Metal4", source, pmos["s"][2])
 
     # strobe down to the latch
     strobe = outputs[-1][0]

@@ -122,19 +122,26 @@ MIDDLE_MIM = [
 
 # right of the n side: booster, top plate switches and their driver
 CORE_NMOS = [
-    # clock phases
+    # clock enable and phases
+    ("xen1n", "enb", "boost_en", "vss", "0.3u", "0.13u", 1),
+    ("xck0n", "ckb", "enb", "vss", "0.3u", "0.13u", 1),
     ("xck1n", "ckb", "clk", "vss", "1u", "0.13u", 1),
-    ("xck2n", "cka", "ckb", "vss", "2u", "0.13u", 1),
-    ("xck3n", "ckbb", "cka", "vss", "2u", "0.13u", 1),
+    ("xck4n", "cki", "ckb", "vss", "1u", "0.13u", 1),
+    ("xck2n", "cka", "ckb", "cam", "2u", "0.13u", 1),
+    ("xck2m", "cam", "ckbb", "vss", "4u", "0.13u", 2),
+    ("xck3n", "ckbb", "cka", "cbm", "2u", "0.13u", 1),
+    ("xck3m", "cbm", "cki", "vss", "4u", "0.13u", 2),
 
     # booster restore and precharge
     ("xbda", "vdd", "vdd", "pa", "0.3u", "0.13u", 1),
     ("xbxa", "vdd", "qb", "pa", "1u", "0.13u", 1),
+    ("xbna", "pa", "qa", "vb", "1u", "0.13u", 1),
     ("xqda", "vdd", "vdd", "qa", "0.3u", "0.13u", 1),
     ("xqxa", "vdd", "qb", "qa", "0.3u", "0.13u", 1),
     ("xbdv", "vdd", "vdd", "vb", "0.3u", "0.13u", 1),
     ("xqxb", "vdd", "qa", "qb", "0.3u", "0.13u", 1),
     ("xqdb", "vdd", "vdd", "qb", "0.3u", "0.13u", 1),
+    ("xbnb", "pb", "qb", "vb", "1u", "0.13u", 1),
     ("xbxb", "vdd", "qa", "pb", "1u", "0.13u", 1),
     ("xbdb", "vdd", "vdd", "pb", "0.3u", "0.13u", 1),
 
@@ -171,14 +178,19 @@ CORE_NMOS = [
     ("xs3n", "ts", "tsb", "vss", "1u", "0.13u", 1),
 ]
 CORE_PMOS = [
-    ("vdd", "xck1n", [
-        ("xck1p", "ckb", "clk", "vdd", "2u", "0.13u", 1),
+    ("vdd", "xen1n", [
+        ("xen1p", "enb", "boost_en", "vdd", "0.6u", "0.13u", 1),
+        ("xck0p", "ckm", "enb", "vdd", "4u", "0.13u", 2),
+        ("xck1p", "ckb", "clk", "ckm", "2u", "0.13u", 1),
+        ("xck4p", "cki", "ckb", "vdd", "2u", "0.13u", 1),
         ("xck2p", "cka", "ckb", "vdd", "4u", "0.13u", 1),
+        ("xck2q", "cka", "ckbb", "vdd", "1u", "0.13u", 1),
         ("xck3p", "ckbb", "cka", "vdd", "4u", "0.13u", 1),
+        ("xck3q", "ckbb", "cki", "vdd", "4u", "0.13u", 2),
     ]),
     ("vb", "xqxa", [
-        ("xbra", "pa", "pb", "vb", "3u", "0.13u", 3),
-        ("xbrb", "pb", "pa", "vb", "3u", "0.13u", 3),
+        ("xbra", "pa", "pb", "vb", "6u", "0.13u", 6),
+        ("xbrb", "pb", "pa", "vb", "6u", "0.13u", 6),
     ]),
     ("vdd", "xs1n", [
         ("xs1p", "sm", "track", "vdd", "2u", "0.13u", 2),
@@ -187,12 +199,12 @@ CORE_PMOS = [
     ]),
 ]
 CORE_MIM = [
-    ("xcda", "pa", "vss", "7.9u"),
-    ("xcpa", "pa", "cka", "9.7u"),
-    ("xcqa", "qa", "cka", "3u"),
-    ("xcqb", "qb", "ckbb", "3u"),
-    ("xcpb", "pb", "ckbb", "9.7u"),
-    ("xcdb", "pb", "vss", "7.9u"),
+    ("xcda", "pa", "vss", "9.7u"),
+    ("xcpa", "pa", "cka", "11.9u"),
+    ("xcqa", "qa", "cka", "4.5u"),
+    ("xcqb", "qb", "ckbb", "4.5u"),
+    ("xcpb", "pb", "ckbb", "11.9u"),
+    ("xcdb", "pb", "vss", "9.7u"),
     ("xt13", "tpg", "tsb", "4u", "xt15"),
     ("xt14", "tqg", "ts", "2u"),
     ("xt18", "tsn", "tsb", "2u"),
@@ -200,7 +212,7 @@ CORE_MIM = [
     ("xcres", "vb", "vss", "17u"),
 ]
 
-PORTS = ["vip", "vin", "clk", "track", "top_rst", "holdb"] + \
+PORTS = ["vip", "vin", "clk", "boost_en", "track", "top_rst", "holdb"] + \
     [f"bp_p{bit}" for bit in range(6)] + [f"bp_n{bit}" for bit in range(6)] + \
     ["top_p", "top_n", "mid_p", "mid_n", "vcm", "vdd", "vss"]
 

@@ -11,6 +11,11 @@ module eskar_model_run;
   logic        rst_n = 1'b0;
   logic [1:0]  cal_repeats;
   logic        cmp, cmpb, track, top_rst, eoc, cal_done, cal_error;
+  logic        boost_en, comp_en;
+  // continuous conversion, never powered down
+  logic        pd = 1'b0;
+  logic        cont = 1'b1;
+  logic        start = 1'b0;
   logic [10:0] up, dn;
   logic [9:0]  code;
   real         vip, vin;

@@ -1,10 +1,20 @@
-.subckt comparator inp inn clk outp outn vdd vss
+.subckt comparator inp inn clk en outp outn vdd vss
+
+* enable
+xenable_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenable_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * clock buffer
 * the strobe follows clk inverted by about 1.2 ns at ss, 1.08 V, -40 C, so the dac settles after the controller's late outputs
 * about 15 fF on each slow stage also keeps the miller overshoot of the long gates within 0.1 V of the rails
+* the first stage is a nor with en_b, so with en low the clock reads as high and the strobe stays low.
+* en changes only while clk is high, so neither of its edges makes a runt strobe. the en_b pmos sits on
+* the vdd side of the stack, so a toggling clk never charges the inner node from vdd. the stack is
+* 2u over 2.5u so that the strobe keeps the delay of the former 1u inverter.
 xbuffer1_n clk1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuffer1_p clk1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuffer1_off clk1 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuffer1_enable clk_stack en_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xbuffer1_p clk1 clk clk_stack vdd sg13_lv_pmos w=2u l=0.13u
 xload1 clk1 vss cap_cmim w=3.1u l=3.1u
 xbuffer2_n clk2 clk1 vss vss sg13_lv_nmos w=0.5u l=0.5u
 xbuffer2_p clk2 clk1 vdd vdd sg13_lv_pmos w=1u l=0.5u
@@ -22,7 +32,14 @@ xbuffer5_p strobe clk4 vdd vdd sg13_lv_pmos w=6u l=0.13u
 * 20 uA in the diode holds the bias node at about 2.5 kohm. at 5 uA the tail drain step of an msb
 * transition reached the bias node through the tail's gate-drain capacitance and took 4 ns to recover,
 * and the tail current drifted on while the top plates settled.
-xbias_r vdd bias vss rhigh w=0.5u l=12.5u
+* with en low the switch opens the resistor branch and the pull-down holds the bias node at vss, so the
+* tail, the bleeds and the loads carry leakage only. the bias is back within 2% about 7.6 ns after en
+* rises at ss, 8.7 ns drawn, because below threshold the gates hold far less than their 0.76 pF.
+* a 6.5u mim kicked from en brought it within 2% in 1.5 ns, but its 50 fF on the bias node added
+* 0.05 to 0.07 ns to msb settling, so it was left out.
+xbias_switch bias_feed en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xbias_r bias_feed bias vss rhigh w=0.5u l=12.5u
+xbias_off bias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbias bias bias vss vss sg13_lv_nmos w=8u l=1u ng=4
 xpre_tail pre_tail bias vss vss sg13_lv_nmos w=40u l=1u ng=20
 

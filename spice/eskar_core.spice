@@ -1,10 +1,10 @@
 * analog core: sampler, array, bottom-plate drivers and comparator
-.subckt eskar_core vip vin vrefp vrefn vcm clk track top_rst
+.subckt eskar_core vip vin vrefp vrefn vcm clk boost_en comp_en track top_rst
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10
 + cmp cmpb vdd vss
 
-xsampler vip vin clk track top_rst holdb
+xsampler vip vin clk boost_en track top_rst holdb
 + bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4 bp_n5
 + top_p top_n mid_p mid_n vcm vdd vss sampler
 
@@ -26,6 +26,6 @@ xdrv8 up8 dn8 holdb bp_p3 bp_n3 vrefp vrefn vcm vdd vss driver_u4
 xdrv9 up9 dn9 holdb bp_p4 bp_n4 vrefp vrefn vcm vdd vss driver_u8
 xdrv10 up10 dn10 holdb bp_p5 bp_n5 vrefp vrefn vcm vdd vss driver_u16
 
-xcomp top_p top_n clk cmp cmpb vdd vss comparator
+xcomp top_p top_n clk comp_en cmp cmpb vdd vss comparator
 
 .ends eskar_core

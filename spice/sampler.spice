@@ -1,36 +1,59 @@
 * sampler
-.subckt sampler vip vin clk track top_rst holdb bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4
+.subckt sampler vip vin clk boost_en track top_rst holdb bp_p0 bp_p1 bp_p2 bp_p3 bp_p4 bp_p5 bp_n0 bp_n1 bp_n2 bp_n3 bp_n4
 + bp_n5 top_p top_n mid_p mid_n vcm vdd vss
 
 * clock phases for the booster
+* boost_en changes while clk is high, so ckb = clk nor enb stops the pump in its clk-high state and
+* never cuts a phase short. The enable pmos sits on the supply side, so the toggling clock does not
+* charge the inner node from vdd.
+xen1n enb boost_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xen1p enb boost_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xck0p ckm enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xck0n ckb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xck1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xck1p ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xck2n cka ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xck1p ckb clk ckm vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xck4n cki ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xck4p cki ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* cka and ckbb come from a nand latch, so they are never low together. With plain inverters both
+* transfer pmos conducted at the falling clock edge and spilled vb into pa, 2% of vb at fast.
+xck2n cka ckb cam vss sg13_lv_nmos w=2u l=0.13u ng=1
+xck2m cam ckbb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xck2p cka ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xck3n ckbb cka vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xck2q cka ckbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xck3n ckbb cka cbm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xck3m cbm cki vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xck3p ckbb cka vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xck3q ckbb cki vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * booster
-* The divider caps hold the pump swing to about 0.55 vdd. Drawn, vb settles at 1.62 V at slow, 1.83 V at
-* tt and 1.99 V at fast, so the top switches keep their gate within 1.5 V of vcm.
+* The divider caps hold the pump swing to about 0.55 vdd, so the top switches keep their gate within
+* 1.5 V of vcm. The pump and divider are 1.5 times the size that the reservoir alone needs, and the
+* pmos pair is 6 um wide, which brings vb back from a power-down within 6 cycles at slow, 9 drawn.
+* The nand latch keeps the wide pair from spilling vb at the falling clock edge.
+xcpa pa cka cap_cmim w=11.9u l=11.9u
+xcpb pb ckbb cap_cmim w=11.9u l=11.9u
+xbra pa pb vb vb sg13_lv_pmos w=6u l=0.13u ng=6
+xbrb pb pa vb vb sg13_lv_pmos w=6u l=0.13u ng=6
+xcda pa vss cap_cmim w=9.7u l=9.7u
+xcdb pb vss cap_cmim w=9.7u l=9.7u
 * Once drawn, the level shifters' wiring drew enough charge from vb at each track edge that vb dipped
-* 0.2 V at fast and the top gate missed 90% of its drive until the next pump edge. The pump, divider and
-* reservoir are 1.47 times the area they had, so the swing ratio is kept and each edge dips vb less.
-xcpa pa cka cap_cmim w=9.7u l=9.7u
-xcpb pb ckbb cap_cmim w=9.7u l=9.7u
-xbra pa pb vb vb sg13_lv_pmos w=3u l=0.13u ng=3
-xbrb pb pa vb vb sg13_lv_pmos w=3u l=0.13u ng=3
-xcda pa vss cap_cmim w=7.9u l=7.9u
-xcdb pb vss cap_cmim w=7.9u l=7.9u
+* 0.2 V at fast and the top gate missed 90% of its drive until the next pump edge. The reservoir is
+* 1.47 times the area it had for that reason.
 xcres vb vss cap_cmim w=17u l=17u  $ about 450 fF
+* The pmos pair conducts only while a pump node is a threshold above vdd, which leaves vb climbing
+* slowly from its precharge diode at slow. The nmos pair, gated by the restore pump, carries vb through
+* the first cycles of a wake-up.
+xbna pa qa vb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbnb pb qb vb vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * restore switches
 * Their gates come from a second, lightly loaded pump with nearly twice the swing, because 0.55 vdd is
-* below the restore threshold at 1.08 V.
+* below the restore threshold at 1.08 V. Drawn, the wiring and the nmos transfer pair took so much of a
+* 3 um pump's swing that qa no longer restored to vdd at slow, hence 4.5 um.
 xbxa vdd qb pa vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbxb vdd qa pb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xcqa qa cka cap_cmim w=3u l=3u
-xcqb qb ckbb cap_cmim w=3u l=3u
+xcqa qa cka cap_cmim w=4.5u l=4.5u
+xcqb qb ckbb cap_cmim w=4.5u l=4.5u
 xqxa vdd qb qa vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xqxb vdd qa qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 

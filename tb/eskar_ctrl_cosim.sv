@@ -1,11 +1,12 @@
 `timescale 1ps/1ps
 
 // the Icarus shim maps the first node of a d_cosim port to the leftmost bit and carries at most
-// 32 bits a port, so the vectors run upwards in node order and the outputs are split in two
+// 32 bits a port, so the vectors run upwards in node order and the outputs are split over three ports
 module eskar_ctrl_cosim (
-  input  logic [0:4]  inputs,
+  input  logic [0:7]  inputs,
   output logic [0:23] controls,
-  output logic [0:12] status
+  output logic [0:12] status,
+  output logic [0:1]  enables
 );
 
   logic [10:0] up, dn;
@@ -23,7 +24,12 @@ module eskar_ctrl_cosim (
     .code        (code),
     .eoc         (status[10]),
     .cal_done    (status[11]),
-    .cal_error   (status[12])
+    .cal_error   (status[12]),
+    .pd          (inputs[5]),
+    .cont        (inputs[6]),
+    .start       (inputs[7]),
+    .boost_en    (enables[0]),
+    .comp_en     (enables[1])
   );
 
   for (genvar k = 0; k < 11; k++) begin : plates
@@ -35,10 +41,10 @@ module eskar_ctrl_cosim (
     assign status[k] = code[k];
   end
 
-  // calibration codes for the bench log, in half LSB, once the last D_cal is stored
+  // calibration codes for the bench log, in half LSB, stored by the time cal_done rises
   // the leading newline ends the progress line that ngspice leaves open
   always @(posedge status[11]) begin
-    repeat (3) @(posedge inputs[0]);
+    #1;
     $display("\neskar_ctrl calibration: d_os %0.4f d_mis %0.4f %0.4f %0.4f %0.4f d_cal %0.4f %0.4f %0.4f %0.4f cal_error %0d",
              $itor(dut.d_os) / 16.0,
              $itor(dut.d_mis[0]) / 16.0, $itor(dut.d_mis[1]) / 16.0, $itor(dut.d_mis[2]) / 16.0, $itor(dut.d_mis[3]) / 16.0,

@@ -99,3 +99,51 @@ def test_route_violations_add_drc_and_antenna():
 def test_route_violations_missing_or_garbled(metrics):
     with pytest.raises(run.FlowError):
         run.route_violations(metrics)
+
+
+def test_power_groups_in_microwatts():
+    groups = run.parse_power_groups_uw(POWER)
+    assert groups["sequential"] == pytest.approx(1424.512, abs=0.01)
+    assert groups["combinational"] == pytest.approx(305.0182, abs=0.01)
+    assert groups["clock"] == pytest.approx(1291.784, abs=0.01)
+
+
+@pytest.mark.parametrize("text", [
+    POWER.replace("Clock ", "Clocks "),
+    POWER.replace("1.291784e-03", "abc"),
+    POWER + POWER,
+])
+def test_power_groups_missing_or_garbled(text):
+    with pytest.raises(run.FlowError):
+        run.parse_power_groups_uw(text)
+
+
+@pytest.mark.parametrize("mode, line", [
+    ("continuous", "window continuous: 640 cycles, 53 frames, comp_en 1, boost_en 1"),
+    ("idle", "window idle: 640 cycles, 0 frames, comp_en 0, boost_en 0"),
+    ("pd", "window pd: 640 cycles, 0 frames, comp_en 0, boost_en 0"),
+])
+def test_window_summary(mode, line):
+    assert run.parse_window(f"VCD info: dumpfile\n{line}\n", mode) == 640
+
+
+@pytest.mark.parametrize("mode, text", [
+    ("continuous", "window continuous: 640 cycles, 20 frames, comp_en 1, boost_en 1\n"),
+    ("continuous", "window continuous: 640 cycles, 53 frames, comp_en x, boost_en 1\n"),
+    ("idle", "window idle: 640 cycles, 1 frames, comp_en 0, boost_en 0\n"),
+    ("idle", "window idle: 640 cycles, 0 frames, comp_en 1, boost_en 1\n"),
+    ("pd", "window pd: 640 cycles, 0 frames, comp_en 0, boost_en 1\n"),
+    ("pd", "window idle: 640 cycles, 0 frames, comp_en 0, boost_en 0\n"),
+    ("pd", ""),
+    ("pd", "window pd: 640 cycles, 0 frames, comp_en 0, boost_en 0\n" * 2),
+])
+def test_window_summary_missing_or_wrong(mode, text):
+    with pytest.raises(run.FlowError):
+        run.parse_window(text, mode)
+
+
+def test_annotated_pins():
+    assert run.parse_annotated("Annotated 7319 pin activities.\nGroup ...\n") == 7319
+    for text in ("Annotated 0 pin activities.\n", "", "Annotated 12 pin activities.\n" * 2):
+        with pytest.raises(run.FlowError):
+            run.parse_annotated(text)

@@ -15,7 +15,7 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
                |     |          +------^------+                         |
                |     |            up[10:0] dn[10:0]                     |
             +--+-----+-----------------+-----------------------------+  |
-            |  eskar_ctrl: SAR sequence, calibration, D_cal           |<-+-- clk, rst_n, cal_repeats
+            |  eskar_ctrl: SAR sequence, calibration, D_cal           |<-+-- clk, rst_n, cal_repeats, pd, cont, start
             +-------------------------------------------------------+--> code[9:0], eoc, cal_done, cal_error
 ```
 
@@ -44,16 +44,21 @@ Every figure below was measured by `make test` in the clean-clone CI run of comm
 | controller setup slack at 120 MHz, slow and fast, 5% derate | at least 0 | 0.095 | - | - | ns | routed controller |
 | controller hold slack, slow and fast, 5% derate | at least 0 | 0.127 | - | - | ns | routed controller |
 | controller violations after detailed routing | at most 0 | 0 | - | - | violations | routed controller |
+| controller power in continuous conversion, from its testbench's activity (project row) | at most 1000 | 909.8 | - | - | uW | routed controller |
 | comparator offset, 3 sigma of 20 samples (project row) | within 20 | -8.83..9.89 | -8.93..10.90 | -8.84..10.13 | code | whole core extracted |
 | top-plate gate at 90% after its enable (project row) | at most 1.5 | 1.188 | 0.777 | 0.971 | ns | whole core extracted |
 | largest voltage across a sampler device (project row) | at most 1.5 | 1.351 | 1.392 | 1.454 | V | whole core extracted |
+| power-down current, analog supply and references (project row) | at most 1 | 0.408 | (0.263) | (2.432) | uA | whole core extracted |
+| cycles from pd's release until vb, the top gate and the bias settle (project row) | at most 12 | 5 | 9 | 4 | cycles | whole core extracted |
+| analog idle power in single mode (project row) | at most 25 | 5.32 | (4.23) | (8.07) | uW | whole core extracted |
+| analog energy of one single frame above idle (project row) | at most 24 | 23.30 | (13.66) | (40.39) | pJ | whole core extracted |
 | MSB transition, `cdac.toml` | at most 4.0 | 1.035 | 3.056 | 2.247 | ns | array extracted |
 | mid rule, \|C(mid) - 32 C_B L/M\| (project row) | at most 1 | 0.086 | 0.086 | 0.086 | fF | array extracted |
 | comparator decision at 1 mV, `comparator.toml` | at most 2.0 | 0.497 | 0.877 | 0.373 | ns | comparator extracted |
 | full-scale step tracked to 0.5 LSB, `sampler.toml` | at most 8.3 | 4.172 | 7.144 | 4.284 | ns | sampler extracted |
 | MSB transition, `driver.toml` | at most 4.0 | 1.110 | 3.385 | 2.439 | ns | drivers extracted |
 
-The stretch rows are printed and gate nothing: 58 dB is met in three of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The top plates keep 0.862 and 0.870 of the signal at fast in the model bench's M1 step (0.877 to 0.899 in comp_offset's attenuation), against a target of 0.87, after three attempts on the drawn comparator, and `signoff/pending` lists it. The sampled capacitance at slow, 448.6 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift (27.5 fF against 5.2 fF at tt). The routed controller holds 1834 cells, 209 of them flip-flops, in 28458 um2, and draws about 2.7 mW at 120 MHz (vectorless, typical corner), reported apart from the analog blocks.
+The stretch rows are printed and gate nothing: 58 dB is met in three of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The top plates keep 0.862 and 0.870 of the signal at fast in the model bench's M1 step (0.877 to 0.899 in comp_offset's attenuation), against a target of 0.87, after three attempts on the drawn comparator, and `signoff/pending` lists it. The sampled capacitance at slow, 448.6 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift (27.5 fF against 5.2 fF at tt). The routed controller holds 2027 cells, 220 of them flip-flops, in 30084 um2. Its clock is gated, and from its testbench's activity at the typical corner it draws 909.8 uW in continuous conversion, 296.4 uW in single-mode idle and 220.0 uW in power-down, nearly all of the last two in its free-running clock network. The rows of the power modes (power-down current, wake-up, idle power, frame energy and the controller's power) come from `signoff sim` runs of 2026-12-22 on this change, with the whole core extracted.
 
 Each drawn block passes the kit's DRC and matches its schematic in LVS in its own configuration:
 
@@ -119,6 +124,7 @@ Other targets:
 | `make layout` | writes every drawn block's GDS into `build/layout/` |
 | `make layout-png` | redraws the layout pictures in `doc/` from them |
 | `make plots` | runs the model bench at tt with nominal devices and redraws the datasheet's spectrum and linearity plots in `doc/` |
+| `make power-plot` | runs the convert bench and the controller's flow at tt and redraws the macro's power against its conversion rate in `doc/power_rate.png` |
 | `make model-sweep` | runs the model over 64 fixed seeds at tt, slow and fast and writes `doc/model_sweep.csv` |
 | `make review` | runs the design review's recorded checks (R2, R4 and R5 in the design review) |
 
