@@ -154,9 +154,9 @@ plate at VCM, the comparator's bias and strobe off and the booster pumped in
 one cycle of 16 only. A rising edge of ``start`` in idle raises the
 comparator's enable for one cycle, then runs one frame. ``track`` rises 3 to
 4 cycles after ``start``, the bias cycle included, and ``eoc`` 11 cycles
-after ``track``, so a code is ready 14 to 15 cycles after ``start``. A single frame pumps the booster in
-its bias, tracking and hold cycles only, and stops the comparator for its
-reset cycle. ``start`` is ignored until ``cal_done``, during calibration,
+after ``track``, so a code is ready 14 to 15 cycles after ``start``. A
+single frame pumps the booster only in its tracking cycle and stops the
+comparator for its reset cycle. ``start`` is ignored until ``cal_done``, during calibration,
 during a frame, during the wake-up from power-down and during the bias cycle.
 An edge of ``start`` in the last two cycles of a frame reaches the
 controller after the frame has ended and starts the next one.
@@ -175,7 +175,7 @@ reset, which covers the wake-up below at every corner, then converts (with
 released while ``pd`` was high, it starts again from its 16-cycle wait
 instead.
 
-.. list-table:: Modes (signoff sim runs of 2026-12-22 on this change, whole core extracted)
+.. list-table:: Modes (clean-clone CI run of e905902, whole core extracted)
    :header-rows: 1
    :widths: 44 18 18 20
 
@@ -230,7 +230,7 @@ Specification and results
 -------------------------
 
 Every figure below was measured in the clean-clone CI run of commit
-a8b92b7 on 2026-12-21 (``make test``), unless its row names another run. In
+e905902 on 2026-12-22 (``make test``), unless its row names another run. In
 every transistor bench the whole core is its extracted layout (capacitance
 only): the sampler, the array, the eleven drivers and the comparator are
 each drawn and extracted, which the source column calls "whole core
@@ -251,98 +251,98 @@ fixed seeds.
      - fast
      - Unit
      - Source
-   * - Code error after offset and gain fit, eight DC inputs, tt
+   * - Code error after offset and gain fit, ten DC inputs, tt
      - 1.5 max
-     - 0.373
+     - 0.407
      -
      -
      - LSB
      - whole core extracted
-   * - Code error after offset and gain fit, eight DC inputs
+   * - Code error after offset and gain fit, eight DC inputs back to back and two single
      - 1.5 max
-     - 0.373
-     - 0.373
-     - 0.462
+     - 0.407
+     - 0.488
+     - 0.614
      - LSB
      - whole core extracted
    * - MSB error code against the simulated capacitances, 1% unit draw, two samples
      - 1 max
-     - 0.103, 0.284
-     - 0.396, 0.596
-     - 0.478, 0.275
+     - 0.199, 0.260
+     - 0.439, 0.475
+     - 0.232, 0.395
      - code
      - whole core extracted
    * - Full-scale step from 100 ohm tracked to 0.5 LSB
      - 8.3 max
-     - 4.255
-     - 7.517
-     - 4.321
+     - 4.233
+     - 6.284
+     - 4.304
      - ns
      - whole core extracted
    * - MSB transition settled to 0.5 LSB
      - 4.0 max
-     - 1.415
-     - 3.861
-     - 2.708
+     - 1.406
+     - 3.864
+     - 2.642
      - ns
      - whole core extracted
    * - Comparator decision at 1 mV overdrive
      - 2.0 max
      - 0.498
-     - 0.879
-     - 0.374
+     - 0.876
+     - 0.373
      - ns
      - whole core extracted
    * - Comparator noise, input-referred at its pins, estimate from ``.noise``
      - 0.35 max
-     - 0.135
-     - 0.129
+     - 0.136
+     - 0.130
      - 0.142
      - mV
      - whole core extracted
    * - Analog blocks and reference loads at 10 MS/s, controller apart
      - 0.4 max
-     - 0.278
+     - 0.296
      -
      -
      - mW
      - whole core extracted
    * - Sampled capacitance, smaller side
      - 250 min
-     - 361.2
-     - 448.6
-     - 326.2
+     - 360.6
+     - 449.5
+     - 325.3
      - fF
      - whole core extracted
    * - Clock cycles until the boosted drive and the top gate settle
      - 16 max
-     - 7
-     - 15
-     - 6
+     - 5
+     - 8
+     - 4
      - cycles
      - whole core extracted
    * - SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples
      - 56 min
-     - 58.77, 58.61
-     - 57.51, 57.18
-     - 58.36, 56.95
+     - 58.71, 57.89
+     - 57.24, 56.29
+     - 57.99, 57.88
      - dB
      - model
    * - SNDR, stretch row
      - 58 min
-     - 58.77, 58.61
-     - 57.51, 57.18
-     - 58.36, 56.95
+     - 58.71, 57.89
+     - 57.24, 56.29
+     - 57.99, 57.88
      - dB
      - model
    * - DNL after calibration, stretch row, two samples
      - 0.5 max
-     - 0.483, 0.483
-     - 0.871, 0.871
-     - 0.613, 1.000
+     - 0.483, 1.000
+     - 0.806, 1.000
+     - 1.000, 1.000
      - LSB
      - model
-   * - Model codes against transistor codes, eight DC inputs
+   * - Model codes against transistor codes, ten DC inputs
      - 1 max
      - 1
      -
@@ -365,14 +365,14 @@ fixed seeds.
      - RTL
    * - Controller worst setup slack, 120 MHz, 5% derate
      - 0 min
-     - 0.095
+     - 0.081
      -
      -
      - ns
      - routed controller
    * - Controller worst hold slack, 5% derate
      - 0 min
-     - 0.127
+     - 0.053
      -
      -
      - ns
@@ -386,31 +386,66 @@ fixed seeds.
      - routed controller
    * - MSB transition, analog configuration
      - 4.0 max
-     - 1.035
-     - 3.056
-     - 2.247
+     - 1.027
+     - 3.058
+     - 2.180
      - ns
      - array extracted alone
    * - Comparator offset, 3 sigma of 20 samples (project row)
      - ±20
-     - -8.83..9.89
-     - -8.93..10.90
-     - -8.84..10.13
+     - -11.06..10.64
+     - -12.73..11.73
+     - -10.96..11.27
      - code
      - whole core extracted
    * - Top-plate gate at 90% after its enable (project row)
      - 1.5 max
-     - 1.188
-     - 0.777
-     - 0.971
+     - 1.128
+     - 0.794
+     - 0.855
      - ns
      - whole core extracted
    * - Largest voltage across a sampler device (project row)
      - 1.5 max
-     - 1.351
-     - 1.392
-     - 1.454
+     - 1.354
+     - 1.390
+     - 1.463
      - V
+     - whole core extracted
+   * - Controller power in continuous conversion, from its testbench's activity (project row)
+     - 1000 max
+     - 909.8
+     -
+     -
+     - uW
+     - routed controller
+   * - Power-down current, analog supply and references, clock running (project row)
+     - 1 max at tt
+     - 0.408
+     - 0.263
+     - 2.432
+     - uA
+     - whole core extracted
+   * - Cycles from ``pd``'s release until vb, the top gate and the bias stay within 2% (project row)
+     - 12 max
+     - 5
+     - 9
+     - 4
+     - cycles
+     - whole core extracted
+   * - Analog idle power in single mode, clock running (project row)
+     - 25 max at tt
+     - 5.32
+     - 4.23
+     - 8.07
+     - uW
+     - whole core extracted
+   * - Analog energy of one single frame above idle, its bias cycle included (project row)
+     - 24 max at tt
+     - 23.30
+     - 13.66
+     - 40.39
+     - pJ
      - whole core extracted
    * - ``mid`` rule, \|C(mid) - 32 C_B L/M\| (project row)
      - 1 max
@@ -422,22 +457,22 @@ fixed seeds.
    * - Comparator decision at 1 mV, comparator's configuration
      - 2.0 max
      - 0.497
-     - 0.877
-     - 0.373
+     - 0.874
+     - 0.372
      - ns
      - comparator extracted alone
    * - Full-scale step tracked to 0.5 LSB, sampler's configuration
      - 8.3 max
-     - 4.172
-     - 7.144
-     - 4.284
+     - 4.148
+     - 6.089
+     - 4.264
      - ns
      - sampler extracted alone
    * - MSB transition, drivers' configuration
      - 4.0 max
-     - 1.110
-     - 3.385
-     - 2.439
+     - 1.103
+     - 3.388
+     - 2.374
      - ns
      - drivers extracted alone
 
@@ -448,16 +483,19 @@ the kit's slow and fast Liberty corners itself and reports the worse. The
 the corner. The sampled capacitance at slow is above the array's own
 373 fF because that bench tracks in every other cycle, under which the drawn
 booster sags at slow, so the cycle without a step no longer cancels the
-drift (27.5 fF of it against 5.2 fF at tt).
+drift.
 
 A DNL of 1 LSB is a missing code where the rounded correction of the
 calibrated capacitors steps by one across a major transition. The
 correction is digital, so it repairs INL while the decision levels, and so
 DNL, stay those of the array. The model bench prints the raw transition that
 skips the worst code and the correction's gap there (at fast in the second
-sample, code 192 at an M2 transition with a gap of 0.0625 LSB). The DNL
-stretch row of 0.5 LSB is met in two of the six samples and the SNDR stretch
-row of 58 dB in three.
+sample of the run of a8b92b7, code 192 at an M2 transition with a gap of
+0.0625 LSB). The DNL stretch row of 0.5 LSB is met in one of the six samples
+and the SNDR stretch row of 58 dB in one. The SNDR row itself keeps 0.29 dB
+of margin at slow in the second sample. The power-down current, idle power
+and frame energy are held at tt, and the other corners' figures are printed
+by the same benches.
 
 Model
 -----
@@ -682,7 +720,7 @@ their budget. The power comes from a gate-level simulation of the routed
 netlist with the kit's cell models, one window of 640 cycles a mode, read by
 OpenSTA's power analysis at the typical corner.
 
-.. list-table:: Routed controller (signoff sim of controller_flow, 2026-12-22, this change)
+.. list-table:: Routed controller (clean-clone CI run of e905902)
    :header-rows: 1
    :widths: 50 25 25
 
@@ -714,7 +752,7 @@ OpenSTA's power analysis at the typical corner.
      - 296.4, 220.0
      - uW
    * - Flow run time on two threads
-     - 3.9
+     - 4.2
      - minutes
 
 In idle and power-down nearly all of the controller's power is its
@@ -796,7 +834,7 @@ the whole core extracted (capacitance only).
        inputs on short Metal2 bars to TopMetal1 pins
    * - sampler
      - layout/sampler.py, signoff/sampler.toml
-     - 13185.6
+     - 13758.1
      - the two bootstraps mirrored about one axis, input switches in the
        order of the array's pins on one gate bar a side, the boosted nets
        in their own n-wells
@@ -806,13 +844,16 @@ the whole core extracted (capacitance only).
      - one footprint for the five sizes, the two plates' banks alike on
        either side of the shared decode
 
-The areas are those of the clean-clone CI run of a8b92b7. The five driver
+The areas are those of the clean-clone CI run of e905902. The five driver
 sizes share one footprint, so the small ones are mostly empty. With the
-array and eleven drivers, the blocks add up to 0.0322 mm\ :sup:`2` before
+array and eleven drivers, the blocks add up to 0.0328 mm\ :sup:`2` before
 they are assembled, above the plan's 0.03 mm\ :sup:`2` for the core. The
 level shifters of the sampler's top-gate and charging-gate drivers sit in
 small vb wells of their own inside the NMOS row, so that the nets which
-swing below vb stay short.
+swing below vb stay short. The comparator's enable devices (the bias switch
+and pull-down, the NOR stage of the strobe chain and the enable inverter) fit
+inside its former outline, and the sampler's booster grew by 572 um\ :sup:`2`
+for its larger pump, its NMOS transfer pair and the NAND latch of its phases.
 
 .. image:: comparator_layout.png
    :width: 60%
@@ -863,14 +904,17 @@ applied to a copy, must turn a passing item into a failing one:
        when its correction is stored
      - controller testbench
 
-In the clean-clone CI run of a8b92b7 all five were caught (comparator noise
-0.764 to 0.780 mV, model SNDR 32.19 to 32.28 dB in all six runs, 42
-testbench failures, and the sampler's LVS finding both 7.3 um bootstrap
-capacitors drawn at 3.7 um), every configuration gave SIGNOFF PASS, and the
-run took 48.1 minutes of wall time and 232.6 CPU minutes on 8 cores, against
-an aim of 30 minutes. The convert bench took 15 minutes a corner, the
-calibrate bench 6 to 9 minutes a sample, the model bench 8 to 9 minutes a
-run, the controller's flow 3.3 minutes and the faults 23 minutes together.
+In the clean-clone CI run of e905902 all six were caught (comparator noise
+0.768 to 0.784 mV, the ``mid`` rule at 4.556 fF, model SNDR 32.07 to
+32.47 dB in all six runs, 629
+testbench failures for the correction's sign and 4597 for the early
+``cal_done``, and the sampler's LVS finding both 7.3 um bootstrap capacitors
+drawn at 3.7 um), every configuration gave SIGNOFF PASS, and the run took
+50.8 minutes of wall time and 249.9 CPU minutes on 8 cores, against an aim
+of 30 minutes. The convert bench took 16 minutes a corner, the calibrate
+bench 7 to 9 minutes a sample, the model bench 8 minutes a run, the
+wake-up bench 3 minutes, the controller's flow 4.2 minutes and the faults 23
+minutes together.
 
 The plots of this datasheet are made by ``make plots`` from a model bench
 run at tt with nominal devices, and the sweep by ``make model-sweep``.

@@ -260,6 +260,12 @@ the row says schematic.
        M1 step keeps 0.917 and 0.926, 0.882 and 0.890, and 0.871 and 0.866
        of the signal at tt, slow and fast, and the model gives 57.3 to
        58.2 dB (``model`` in the clean-clone CI run of commit a8998ef).
+       With the whole core drawn and the power modes in (clean-clone CI run
+       of e905902) the M1 step keeps 0.921 and 0.914, 0.884 and 0.877, and
+       0.882 and 0.875 at tt, slow and fast, every sample at or above
+       0.87, and comp_offset's attenuation is 0.877 to 0.938, so the figure
+       left the pending list. What moved it from 0.862 at fast in the run
+       of a8b92b7 was not traced to one block.
    * - D3
      - One CI run took 343 CPU minutes, and the extracted array, the new
        rows and the faults add to it.
@@ -362,7 +368,7 @@ and B1 to B5 with the power modes.
      - ``controller_flow``: 909.8 uW in continuous conversion
        (``controller_power``, at most 1000 uW), 296.4 uW in
        single-mode idle and 220.0 uW in power-down, at the typical
-       corner (signoff sim of controller_flow, 2026-12-22, this change).
+       corner (clean-clone CI run of e905902).
    * - V4
      - The comparator's static preamplifier drew about 150 uW whether or not
        a frame ran.
@@ -370,7 +376,7 @@ and B1 to B5 with the power modes.
      - ``comp_en`` cuts its bias and stops its strobe outside frames in single
        mode and in power-down.
      - ``idle_power`` (5.32 uW) and ``frame_energy`` (23.30 pJ) at tt
-       from the convert bench (signoff sim of convert, 2026-12-22, this change).
+       from the convert bench (clean-clone CI run of e905902).
    * - B1
      - A single frame would start on a comparator whose bias is still off,
        so the sign bit would see another offset than the later bits, and the
@@ -405,9 +411,9 @@ and B1 to B5 with the power modes.
      - medium
      - The strobe chain stops with the bias (a NOR on ``clk`` in the
        comparator), and ``boost_en`` pumps the booster once in 16 cycles
-       between single frames. A single frame pumps only in its bias,
-       tracking and hold cycles.
-     - ``idle_power``, 5.32 uW at tt (signoff sim of convert, 2026-12-22, this change).
+       between single frames. A single frame pumps only in its tracking
+       cycle.
+     - ``idle_power``, 5.32 uW at tt (clean-clone CI run of e905902).
    * - B4
      - About 2.4 mW of the controller was its clock tree and flip-flops,
        independent of activity and ungated.

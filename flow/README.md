@@ -45,7 +45,7 @@ The script fails when the flow fails, when a report or a window of the testbench
 | `pd` falling at the pin to track, calibrated and `cont` high | 15 edges, 12 of them counted with `boost_en`, `comp_en` and `top_rst` high (`WAKE_CYCLES`) |
 | track to `eoc` | 11 edges, `eoc` high for one cycle |
 
-In power-down `track` and every plate are low, `top_rst` is high and both enables are low. A frame in progress is dropped without `eoc`, and the corrections are kept. A calibration interrupted by `pd`, or a reset released with `pd` high, starts again from the 16-cycle wait once `pd` falls. In single-mode idle the plates rest as in power-down, `comp_en` is low and `boost_en` is high for one cycle in 16 (`IDLE_PUMP_CYCLES`). A single frame keeps `boost_en` high only in its bias, tracking and hold cycles, and drops `comp_en` for its reset cycle, which also decides that the frame is the last one. `start` is ignored until `cal_done`, during calibration, a frame, the wake count and the bias wake-up. Its rise is judged as it leaves the synchronizer, so a rise in the last two cycles of a frame starts the next one. `cont` is read in the last bit cycle of a frame, so when it falls the running frame, or the one that begins within three cycles, ends normally.
+In power-down `track` and every plate are low, `top_rst` is high and both enables are low. A frame in progress is dropped without `eoc`, and the corrections are kept. A calibration interrupted by `pd`, or a reset released with `pd` high, starts again from the 16-cycle wait once `pd` falls. In single-mode idle the plates rest as in power-down, `comp_en` is low and `boost_en` is high for one cycle in 16 (`IDLE_PUMP_CYCLES`). A single frame keeps `boost_en` high only in its tracking cycle, and drops `comp_en` for its reset cycle, which also decides that the frame is the last one. `start` is ignored until `cal_done`, during calibration, a frame, the wake count and the bias wake-up. Its rise is judged as it leaves the synchronizer, so a rise in the last two cycles of a frame starts the next one. `cont` is read in the last bit cycle of a frame, so when it falls the running frame, or the one that begins within three cycles, ends normally.
 
 The clock is gated by the kit's clock-gating cell (sg13g2_lgcp_1), instantiated in the RTL, which yosys links to its Liberty cell. Only the synchronizers, the wake state and the enables run on the free clock. The wake counter has its own gate and runs only while it counts. The sequencer, the correction, the code and two groups of plate registers each have a gate that opens only in the steps that change them, and the calibration registers have one that opens only during calibration. Simulation needs the kit's Verilog models (sg13g2_stdcell.v and sg13g2_udp.v).
 
@@ -53,7 +53,7 @@ The clock is gated by the kit's clock-gating cell (sg13g2_lgcp_1), instantiated 
 
 The gate-level testbench (tb/eskar_ctrl_power_tb.sv) drives the routed netlist with the kit's cell models around the core model (model/eskar_core_model.sv). It resets the controller, calibrates with one repeat and records one window of 640 cycles in its own VCD: continuous conversion of a slow triangle, single-mode idle after `cont` falls, or power-down after `pd` rises. The script runs it once a window, checks from its summary line that the window shows its mode, and reads each VCD with `read_vcd -scope eskar_ctrl_power_tb/dut` into a typical session before `report_power`. The clock tree has no delay in simulation, so the script gives every flip-flop and latch of its copy of the cell models a clock-to-output delay of 0.1 ns.
 
-| Mode | Power (signoff sim of 2026-12-22) |
+| Mode | Power (clean-clone CI run of e905902) |
 |---|---|
 | continuous conversion | 909.8 uW, of it 251.5 uW clock tree, 372.1 uW flip-flops, 286.2 uW logic |
 | single-mode idle | 296.4 uW |
