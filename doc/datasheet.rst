@@ -191,7 +191,7 @@ instead.
      - 5
      - 9
      - 4
-   * - Bias within 2% after ``comp_en`` rises
+   * - Bias within 2% after the edge that raises ``comp_en``
      - 6.6 ns
      - 8.7 ns
      - 5.3 ns

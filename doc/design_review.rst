@@ -384,8 +384,8 @@ and B1 to B5 with the power modes.
      - high
      - ``comp_en`` rises one cycle before ``track``, two cycles before the
        sampling instant, while ``top_rst`` still holds the plates. The drawn
-       bias is within 2% 8.7 ns after ``comp_en`` rises at slow, so it is
-       settled 8 ns before the plates float.
+       bias is within 2% 8.7 ns after the edge that raises ``comp_en`` at
+       slow, so it is settled 8 ns before the plates float.
      - ``wake_up`` ``bias_cycles`` (2 at slow, drawn); the two single
        conversions after idles of at least 20 cycles in ``convert`` at every
        corner, which join the conversion row's fit; ``frame_energy``
