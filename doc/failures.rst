@@ -338,7 +338,7 @@ LSB segment 3.4% light under the first mid rule
    the four MSB capacitors cannot see. The model found it: 56.6, 56.6,
    56.6 and 58.1 dB at tt and slow, 55.7 dB in one sample at fast, and
    DNL of 1.1 to 1.6 LSB (model bench, ``signoff sim`` on 2026-12-21).
-   The rule now counts each unit with its strays, |C(mid) - 32 C_B L/M|,
+   The rule now counts each unit with its strays, \|C(mid) - 32 C_B L/M\|,
    which read 12.4 fF. The bridge is 2.65 um instead of 2.6 um, which
    gives 0.086 fF and an MSB unit of 16.00 LSB (``signoff run
    signoff/cdac.toml``, 2026-12-21).
