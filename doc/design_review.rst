@@ -131,11 +131,10 @@ the row says schematic.
      - Stress is checked at 1.32 V with wcs capacitors, switching at 1.08 V
        with bcs capacitors.
      - Project row ``stress``, the largest voltage between two terminals of
-       any sampler device over a track and a reset cycle: 1.369, 1.421 and
-       1.452 V at tt, slow and fast, and 1.452 V at ff, 1.32 V, 85 C with
-       wcs capacitors (block runs of 2026-12-21, the last from a copy of
-       the configuration with that corner added). Switching at 1.08 V with
-       bcs capacitors is the ff, 1.08 V crossing below.
+       any sampler device over a track and a reset cycle, at tt, slow and
+       fast in CI. At ff, 1.32 V, 85 C with wcs capacitors it is in the
+       crossing table below, and switching at 1.08 V with bcs capacitors
+       is the ff, 1.08 V crossing there.
    * - R11
      - Capacitance from ``mid`` to anything but its own capacitors shrinks
        every LSB weight (5 fF costs about 0.9 dB).
@@ -317,8 +316,9 @@ Third review
 Once the specification was met, the landed design was read again, and the
 steps that draw the remaining blocks, add power modes and assemble the macro
 were reviewed by one reviewer who had no part in them. V1, V2, B6 and B7
-came with the drawing of the comparator, sampler and drivers, and V3, V4
-and B1 to B5 with the power modes.
+came with the drawing of the comparator, sampler and drivers, V3, V4
+and B1 to B5 with the power modes, and B8 from a crossing that no locked
+corner held.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +455,12 @@ and B1 to B5 with the power modes.
      - Belongs to the assembly step, not yet built. The blocks are drawn
        and checked alone so far, so neither row runs on an assembled
        extraction yet.
+   * - B8
+     - Drawn sampler at ss, 1.08 V, -40 C, bcs passives: 0.66 V of gate drive
+       at a 0.9 V input, plates 1.32 LSB short.
+     - high
+     - Bootstrap capacitors of 8.6 and 12 um, a gate load to the input.
+     - ``tracking`` at ``slow_bcs``, signoff/sampler.toml.
 
 Crossings
 ---------
@@ -558,5 +564,47 @@ with ``--at vdd=1.08`` (ff, 1.08 V, 85 C, bcs passives).
      - 1.5 ns
 
 Every figure is within its limit, so no case was added as a row. The top
-gate at ss, 85 C keeps only 0.03 ns of margin.
+gate at ss, 85 C keeps only 0.03 ns of margin. Neither crossing paired
+slow transistors with bcs passives, where the drawn sampler then missed
+tracking (B8).
+
+Once the sampler was mended, its shortest bench ran again at the four
+crossings that the specification's ranges add to the locked corners, as
+``signoff sim`` on 2026-12-22 of the design committed with B8's fix: the
+whole core extracted (signoff/eskar.toml with the two passive crossings
+added as corners, the slow corner with ``--at temp=85``, the fast corner
+with ``--at vdd=1.08``) and the sampler extracted alone
+(signoff/sampler.toml). The stress bench ran on the whole core at ff,
+1.32 V, 85 C with wcs passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench and figure
+     - ss, 1.08 V, -40 C, bcs passives
+     - ff, 1.32 V, 85 C, wcs passives
+     - ss, 1.08 V, 85 C, wcs passives
+     - ff, 1.08 V, 85 C, bcs passives
+   * - ``track`` ``settle_ns``, whole core
+     - 4.689
+     - 2.169
+     - 4.583
+     - 3.014
+   * - ``track`` ``settle_ns``, sampler alone
+     - 4.576
+     - 2.071
+     - not run
+     - not run
+   * - ``stress`` ``max_v``, whole core
+     - not run
+     - 1.477
+     - not run
+     - not run
+
+The limits are 8.3 ns and 1.5 V. The first crossing is now the
+``slow_bcs`` corner of signoff/sampler.toml, so the tracking row holds
+there in CI. At ff, 1.32 V with wcs passives the largest voltage is on the
+charging-gate driver's cascode (1.477 V), and the input switches see
+1.466 V between gate and drain.
 

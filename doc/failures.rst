@@ -456,6 +456,48 @@ Narrow-switch review patch broke the layout
    switches. The script now reads the contact positions from the PCell,
    and the unpatched layout is unchanged.
 
+Tracking missed at slow transistors with bcs capacitors
+   At ss, 1.08 V, -40 C with bcs passives, a crossing that no locked corner
+   held, the drawn sampler left the MSB plates 1.32 LSB short of a +FS
+   input when tracking ended (``slow_bcs`` in signoff/sampler.toml,
+   ``signoff sim`` of 2026-12-22). The bootstrap gave the input switches
+   0.66 V of gate drive at a 0.9 V input and 0.97 V at 0.3 V, against 0.92
+   V for the schematic. Its drive is a capacitive divider, and about 25 fF
+   of wiring from the gate and stack nodes to fixed nets takes charge in
+   proportion to the input, while MIM at bcs is 0.82 of the wcs value that
+   C3 and C4 were sized at. The bootstrap's own ``pp`` node ended at the
+   stack's middle and took charge there too, so C3 was nearly empty
+   (``py3`` less ``px3`` 0.001 V) at the end of tracking. The comparator's
+   reset 1.15 ns after the clock edge kicks the plates 0.2 ns before
+   tracking is measured, and the weakly driven switch at the high input
+   recovers last, so the error at the end of tracking follows that
+   switch's drive.
+
+   Three recorded attempts, each a ``signoff sim`` of the track bench on
+   the sampler's configuration at ``slow_bcs`` and at ff, 1.32 V, 85 C with
+   wcs passives, where the drive is highest:
+
+   1. ``pp`` tied to the bottom of C3 instead of the stack's middle, and C3
+      at 6.3 um: 0.82 V of drive at the high input, 0.99 LSB at the end of
+      tracking. With larger capacitors and a gate load like those of attempt 3 it put
+      1.53 V from ``np`` to ``gn`` at fast, because the bottom of C3 dips
+      to ground when the stack closes, so ``pp`` went back.
+   2. C3 and C4 at 6.3 and 9.0 um: 0.488 LSB, met by 0.012 LSB, with 1.47 V
+      of drive at ff; at 6.8 and 8.5 um 0.418 LSB, but 1.50 V of drive at
+      ff. With small capacitors the wiring spreads the drive by 1.57 to
+      1.59 times between the two corners, which leaves no room at both.
+   3. C3 and C4 at 8.6 and 12 um, and a 4 um by 1 um NMOS from each gate to
+      its input as a gate load: 0.96 V of drive at the high input and 1.46
+      V at ff, a spread of 1.53, 0.360 LSB at the end of tracking and 4.58
+      ns of settling. The larger capacitors dilute the wiring, and the gate
+      load takes its charge against the input, not ground. Halving the
+      wiring from ``gp`` to fixed nets in a copy of the extracted netlist
+      gave a further 0.07 V, so the gate net's wiring is the next lever.
+
+   Attempt 3 is the design. The largest device voltage is 1.464 V at
+   fast and 1.477 V at ff, 1.32 V, wcs, both at the charging-gate driver,
+   with the input switches at 1.466 V there.
+
 Driver layout
 -------------
 

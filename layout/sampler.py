@@ -11,6 +11,7 @@ import kit  # noqa: E402
 
 # transistors: name, drain, gate, source, w, l, fingers
 P_NMOS = [
+    ("xpb", "vip", "gp", "vip", "4u", "1u", 2),
     ("xps0", "bp_p0", "gp", "vip", "0.4u", "0.13u", 1),
     ("xps1", "bp_p1", "gp", "vip", "0.4u", "0.13u", 1),
     ("xps2", "bp_p2", "gp", "vip", "0.8u", "0.13u", 2),
@@ -44,8 +45,8 @@ P_PMOS = [
 ]
 # capacitors: name, top plate, bottom plate, side, and the nmos that it starts under
 P_MIM = [
-    ("xpc3", "py3", "px3", "4.4u"),
-    ("xpc4", "py4", "px4", "7.3u"),
+    ("xpc3", "py3", "px3", "8.6u"),
+    ("xpc4", "py4", "px4", "12u"),
 ]
 
 # the n side is the p side mirrored, with its own nets
@@ -222,9 +223,9 @@ CRITICAL = ["gp", "gn", "tg", "qa", "qb"]
 # after each edge
 LOCAL = ["tp", "tpg", "tqg", "tsn", "tqn", "cp", "cpg", "cqg", "csn", "cqn"]
 
-# the input switches, and the top and mid switches, share a poly gate bar, so that
-# their gate needs a single stub
-JOINED_GATES = ["xps0", "xps1", "xps2", "xps3", "xps4", "xps5", "xtsp", "xmsp", "xmsn", "xtsn"]
+# the input switches with their gate load, and the top and mid switches, share a poly
+# gate bar, so that their gate needs a single stub
+JOINED_GATES = ["xpb", "xps0", "xps1", "xps2", "xps3", "xps4", "xps5", "xtsp", "xmsp", "xmsn", "xtsn"]
 
 GAP = 0.5          # between the outlines of neighbouring devices in a row
 GATE_X = -0.4      # gate contact, left of the first finger

@@ -173,10 +173,13 @@ xmsn mid_n tg vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * bootstrap, p side
 * Two capacitors are charged to vdd apart and stacked in series while tracking, as in the improved
 * bootstrapped switch of "A radiation hardened 16-bit 25 MS/s pipeline ADC", section 2.1, so the gate
-* load Cg costs less drive (gate = vip + 2 vdd / (1 + Cg/C3 + Cg/C4)). C3 and C4 give 1.03 V of gate
-* drive at slow and 1.21 V at ff, 1.32 V, wcs caps.
-xpc3 py3 px3 cap_cmim w=4.4u l=4.4u
-xpc4 py4 px4 cap_cmim w=7.3u l=7.3u
+* load Cg costs less drive (gate = vip + 2 vdd / (1 + Cg/C3 + Cg/C4)). The drive is a capacitive
+* divider, so C3 and C4 are sized on the extracted sampler, whose gate and stack nodes carry about 25 fF
+* of wiring to fixed nets. That wiring takes more charge at a high input, and MIM at bcs is 0.82 of wcs,
+* so the drive spreads from 0.96 V (ss, 1.08 V, -40 C, bcs, vip 0.9 V) to 1.46 V (ff, 1.32 V, 85 C,
+* wcs, vip 0.3 V). Large capacitors and the gate load xpb dilute the wiring and keep both ends inside.
+xpc3 py3 px3 cap_cmim w=8.6u l=8.6u
+xpc4 py4 px4 cap_cmim w=12u l=12u
 xpa1 px3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpa2 px3 gp vip vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpa3 vdd cg py3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ charging switch, gate at vb in hold
@@ -202,10 +205,12 @@ xps2 bp_p2 gp vip vss sg13_lv_nmos w=0.8u l=0.13u ng=2
 xps3 bp_p3 gp vip vss sg13_lv_nmos w=1.6u l=0.13u ng=4
 xps4 bp_p4 gp vip vss sg13_lv_nmos w=3.2u l=0.13u ng=8
 xps5 bp_p5 gp vip vss sg13_lv_nmos w=6.4u l=0.13u ng=16
+* gate load on the input, so the divider's charge follows the input rather than ground
+xpb vip gp vip vss sg13_lv_nmos w=4u l=1u ng=2
 
 * bootstrap, n side
-xnc3 ny3 nx3 cap_cmim w=4.4u l=4.4u
-xnc4 ny4 nx4 cap_cmim w=7.3u l=7.3u
+xnc3 ny3 nx3 cap_cmim w=8.6u l=8.6u
+xnc4 ny4 nx4 cap_cmim w=12u l=12u
 xna1 nx3 hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xna2 nx3 gn vin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xna3 vdd cg ny3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -228,4 +233,5 @@ xns2 bp_n2 gn vin vss sg13_lv_nmos w=0.8u l=0.13u ng=2
 xns3 bp_n3 gn vin vss sg13_lv_nmos w=1.6u l=0.13u ng=4
 xns4 bp_n4 gn vin vss sg13_lv_nmos w=3.2u l=0.13u ng=8
 xns5 bp_n5 gn vin vss sg13_lv_nmos w=6.4u l=0.13u ng=16
+xnb vin gn vin vss sg13_lv_nmos w=4u l=1u ng=2
 .ends sampler
