@@ -175,7 +175,7 @@ reset, which covers the wake-up below at every corner, then converts (with
 released while ``pd`` was high, it starts again from its 16-cycle wait
 instead.
 
-.. list-table:: Modes (clean-clone CI run of e905902, whole core extracted)
+.. list-table:: Modes (clean-clone CI run of 11c2b70, whole core extracted)
    :header-rows: 1
    :widths: 44 18 18 20
 
@@ -184,9 +184,9 @@ instead.
      - slow
      - fast
    * - Power-down current, analog supply and references (at most 1 uA at tt)
-     - 0.408 uA
-     - 0.263 uA
-     - 2.432 uA
+     - 0.474 uA
+     - 0.264 uA
+     - 2.514 uA
    * - Wake-up from power-down until vb, the top gate and the bias stay within 2% (at most 12)
      - 5
      - 9
@@ -196,13 +196,13 @@ instead.
      - 8.7 ns
      - 5.3 ns
    * - Analog idle power, single mode, clock running (at most 25 uW at tt)
-     - 5.32 uW
-     - 4.23 uW
-     - 8.07 uW
+     - 5.35 uW
+     - 4.28 uW
+     - 8.08 uW
    * - Analog energy of one single frame above idle, bias cycle included (at most 24 pJ at tt)
-     - 23.30 pJ
-     - 13.66 pJ
-     - 40.39 pJ
+     - 23.58 pJ
+     - 13.87 pJ
+     - 40.76 pJ
    * - Controller power: continuous, single-mode idle, power-down
      - 909.8, 296.4, 220.0 uW
      - -
@@ -210,27 +210,28 @@ instead.
 
 The analog power at a rate f in single mode is the idle power plus the
 frame energy times f, and the controller's power is taken as proportional to
-the rate between its idle and continuous figures. That line gives 238 uW of
-analog power at 10 MS/s, below the 296 uW of continuous conversion, because a
+the rate between its idle and continuous figures. That line gives 241 uW of
+analog power at 10 MS/s, below the 299 uW of continuous conversion, because a
 single frame pumps the booster only while it tracks and rests the comparator
 in its reset cycle. At 10 MS/s in continuous conversion the macro draws
-1206 uW (296 uW analog, 910 uW controller), and at 100 kS/s in single mode
+1209 uW (299 uW analog, 910 uW controller), and at 100 kS/s in single mode
 310 uW, of which 296 uW is the controller's idle power, nearly all of it its
-free-running clock network. The frame energy is 23.3 pJ at tt against the
-24 pJ allowed, and higher at fast (40.4 pJ, 1.32 V and 85 C), where the
+free-running clock network. The frame energy is 23.6 pJ at tt against the
+24 pJ allowed, and higher at fast (40.8 pJ, 1.32 V and 85 C), where the
 preamplifier's bias current rises.
 
 .. image:: power_rate.png
    :alt: the macro's power against the conversion rate
 
 ``make power-plot`` runs the convert bench and the controller's flow at tt and
-redraws this plot with eskar/power.py.
+redraws this plot with eskar/power.py. The plot above was drawn by eskar/power.py from the
+convert and controller_flow runs at tt of the clean-clone CI run of 11c2b70.
 
 Specification and results
 -------------------------
 
 Every figure below was measured in the clean-clone CI run of commit
-e905902 on 2026-12-22 (``make test``), unless its row names another run. In
+11c2b70 on 2026-12-22 (``make test``), unless its row names another run. In
 every transistor bench the whole core is its extracted layout (capacitance
 only): the sampler, the array, the eleven drivers and the comparator are
 each drawn and extracted, which the source column calls "whole core
@@ -261,29 +262,29 @@ fixed seeds.
    * - Code error after offset and gain fit, eight DC inputs back to back and two single
      - 1.5 max
      - 0.407
-     - 0.488
-     - 0.614
+     - 0.599
+     - 0.544
      - LSB
      - whole core extracted
    * - MSB error code against the simulated capacitances, 1% unit draw, two samples
      - 1 max
-     - 0.199, 0.260
-     - 0.439, 0.475
-     - 0.232, 0.395
+     - 0.522, 0.168
+     - 0.421, 0.446
+     - 0.336, 0.373
      - code
      - whole core extracted
    * - Full-scale step from 100 ohm tracked to 0.5 LSB
      - 8.3 max
-     - 4.233
-     - 6.284
-     - 4.304
+     - 2.809
+     - 4.557
+     - 2.099
      - ns
      - whole core extracted
    * - MSB transition settled to 0.5 LSB
      - 4.0 max
      - 1.406
      - 3.864
-     - 2.642
+     - 2.643
      - ns
      - whole core extracted
    * - Comparator decision at 1 mV overdrive
@@ -302,16 +303,16 @@ fixed seeds.
      - whole core extracted
    * - Analog blocks and reference loads at 10 MS/s, controller apart
      - 0.4 max
-     - 0.296
+     - 0.299
      -
      -
      - mW
      - whole core extracted
    * - Sampled capacitance, smaller side
      - 250 min
-     - 360.6
-     - 449.5
-     - 325.3
+     - 359.9
+     - 450.2
+     - 324.4
      - fF
      - whole core extracted
    * - Clock cycles until the boosted drive and the top gate settle
@@ -323,23 +324,23 @@ fixed seeds.
      - whole core extracted
    * - SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples
      - 56 min
-     - 58.71, 57.89
-     - 57.24, 56.29
-     - 57.99, 57.88
+     - 58.97, 57.89
+     - 58.46, 58.58
+     - 58.60, 57.83
      - dB
      - model
    * - SNDR, stretch row
      - 58 min
-     - 58.71, 57.89
-     - 57.24, 56.29
-     - 57.99, 57.88
+     - 58.97, 57.89
+     - 58.46, 58.58
+     - 58.60, 57.83
      - dB
      - model
    * - DNL after calibration, stretch row, two samples
      - 0.5 max
+     - 0.419, 1.000
+     - 1.000, 0.550
      - 0.483, 1.000
-     - 0.806, 1.000
-     - 1.000, 1.000
      - LSB
      - model
    * - Model codes against transistor codes, ten DC inputs
@@ -400,16 +401,16 @@ fixed seeds.
      - whole core extracted
    * - Top-plate gate at 90% after its enable (project row)
      - 1.5 max
-     - 1.128
-     - 0.794
+     - 1.129
+     - 0.795
      - 0.855
      - ns
      - whole core extracted
    * - Largest voltage across a sampler device (project row)
      - 1.5 max
-     - 1.354
-     - 1.390
-     - 1.463
+     - 1.388
+     - 1.486
+     - 1.464
      - V
      - whole core extracted
    * - Controller power in continuous conversion, from its testbench's activity (project row)
@@ -421,9 +422,9 @@ fixed seeds.
      - routed controller
    * - Power-down current, analog supply and references, clock running (project row)
      - 1 max at tt
-     - 0.408
-     - 0.263
-     - 2.432
+     - 0.474
+     - 0.264
+     - 2.514
      - uA
      - whole core extracted
    * - Cycles from ``pd``'s release until vb, the top gate and the bias stay within 2% (project row)
@@ -435,16 +436,16 @@ fixed seeds.
      - whole core extracted
    * - Analog idle power in single mode, clock running (project row)
      - 25 max at tt
-     - 5.32
-     - 4.23
-     - 8.07
+     - 5.35
+     - 4.28
+     - 8.08
      - uW
      - whole core extracted
    * - Analog energy of one single frame above idle, its bias cycle included (project row)
      - 24 max at tt
-     - 23.30
-     - 13.66
-     - 40.39
+     - 23.58
+     - 13.87
+     - 40.76
      - pJ
      - whole core extracted
    * - ``mid`` rule, \|C(mid) - 32 C_B L/M\| (project row)
@@ -463,9 +464,16 @@ fixed seeds.
      - comparator extracted alone
    * - Full-scale step tracked to 0.5 LSB, sampler's configuration
      - 8.3 max
-     - 4.148
-     - 6.089
-     - 4.264
+     - 2.703
+     - 4.433
+     - 2.003
+     - ns
+     - sampler extracted alone
+   * - The same at ss, 1.08 V, -40 C with bcs passives (project corner ``slow_bcs``, in the slow column)
+     - 8.3 max
+     -
+     - 4.576
+     -
      - ns
      - sampler extracted alone
    * - MSB transition, drivers' configuration
@@ -491,9 +499,9 @@ correction is digital, so it repairs INL while the decision levels, and so
 DNL, stay those of the array. The model bench prints the raw transition that
 skips the worst code and the correction's gap there (at fast in the second
 sample of the run of a8b92b7, code 192 at an M2 transition with a gap of
-0.0625 LSB). The DNL stretch row of 0.5 LSB is met in one of the six samples
-and the SNDR stretch row of 58 dB in one. The SNDR row itself keeps 0.29 dB
-of margin at slow in the second sample. The power-down current, idle power
+0.0625 LSB). The DNL stretch row of 0.5 LSB is met in two of the six samples
+and the SNDR stretch row of 58 dB in four. The SNDR row itself keeps 1.83 dB
+of margin, at fast in the second sample. The power-down current, idle power
 and frame energy are held at tt, and the other corners' figures are printed
 by the same benches.
 
@@ -544,7 +552,7 @@ samples from -0.62 to +0.62 V whose conversions run noiseless, so that the
 histogram shows the static DNL and INL that the calibration leaves. The
 records are judged by ``eskar.metrics``.
 
-.. list-table:: Model bench at each corner and sample (CI run of a8998ef)
+.. list-table:: Model bench at each corner and sample (clean-clone CI run of 11c2b70)
    :header-rows: 1
    :widths: 16 12 12 12 12 12 12 12
 
@@ -557,58 +565,58 @@ records are judged by ``eskar.metrics``.
      - Comparator offset, noise (mV)
      - Sampler delay spread (ps)
    * - tt sample 1
-     - 57.46
-     - 67.7
-     - 56.70
-     - -0.67
-     - 0.917
-     - -0.74, 0.136
-     - 2.5
+     - 58.97
+     - 70.6
+     - 57.47
+     - -0.48
+     - 0.915
+     - -2.80, 0.139
+     - 5.4
    * - tt sample 2
-     - 57.57
-     - 67.2
-     - 59.70
-     - -0.80
-     - 0.926
-     - 0.12, 0.133
-     - 1.7
+     - 57.89
+     - 68.0
+     - 59.55
+     - -0.64
+     - 0.910
+     - -1.47, 0.135
+     - 7.7
    * - slow sample 1
-     - 57.33
-     - 65.0
-     - 56.36
-     - 0.77
-     - 0.882
-     - -0.18, 0.128
-     - 6.5
+     - 58.46
+     - 71.0
+     - 57.55
+     - -0.74
+     - 0.883
+     - -2.92, 0.134
+     - 16.5
    * - slow sample 2
-     - 58.20
-     - 70.5
-     - 59.67
-     - -0.80
-     - 0.890
-     - -0.24, 0.125
-     - 6.7
+     - 58.58
+     - 67.4
+     - 59.61
+     - 0.61
+     - 0.876
+     - -1.75, 0.129
+     - 17.7
    * - fast sample 1
-     - 57.31
-     - 67.5
-     - 57.15
-     - -0.71
-     - 0.871
-     - -0.72, 0.144
-     - 0.9
+     - 58.60
+     - 68.9
+     - 57.10
+     - -0.48
+     - 0.879
+     - -2.26, 0.144
+     - 8.8
    * - fast sample 2
-     - 57.96
-     - 69.2
-     - 59.29
-     - 0.68
-     - 0.866
-     - 0.31, 0.142
-     - 0.2
+     - 57.83
+     - 67.9
+     - 59.27
+     - -0.61
+     - 0.877
+     - -1.60, 0.141
+     - 8.2
 
 The signal kept at the plates is the M1 step at the top plates of the whole
 core near balance, against one MSB unit of an ideal array. The part of the
-M5 step left at the strobe is below 0.1% at every corner. Each model bench
-run took 5.5 to 6.1 minutes of wall time in that CI run, one thread each.
+M5 step left at the strobe is 0.05% at tt and fast and 0.2% at slow. Each model bench
+run took 17.9 to 19.9 minutes of wall time in that CI run, one thread each.
 
 .. image:: model_spectrum.png
    :width: 100%
@@ -619,7 +627,8 @@ run took 5.5 to 6.1 minutes of wall time in that CI run, one thread each.
 The two plots come from a model bench run at tt with nominal devices
 (``make plots``, run of 2026-12-21). It gave 59.24 dB SNDR and 72.0 dB SFDR,
 57.50 dB with the 1% unit draw, DNL of -0.42 LSB and INL of -0.48 LSB. The CI
-samples above, with the kit's mismatch drawn, give 1.0 to 1.9 dB less.
+samples above, with the kit's mismatch drawn and the sampler of the CI run,
+give 0.3 to 1.4 dB less.
 
 ``make model-sweep`` runs the model bench once at each corner with nominal
 devices and then the model over 64 fixed seeds. Each seed draws the kit's
@@ -834,7 +843,7 @@ the whole core extracted (capacitance only).
        inputs on short Metal2 bars to TopMetal1 pins
    * - sampler
      - layout/sampler.py, signoff/sampler.toml
-     - 13758.1
+     - 14117.0
      - the two bootstraps mirrored about one axis, input switches in the
        order of the array's pins on one gate bar a side, the boosted nets
        in their own n-wells
@@ -844,9 +853,9 @@ the whole core extracted (capacitance only).
      - one footprint for the five sizes, the two plates' banks alike on
        either side of the shared decode
 
-The areas are those of the clean-clone CI run of e905902. The five driver
+The areas are those of the clean-clone CI run of 11c2b70. The five driver
 sizes share one footprint, so the small ones are mostly empty. With the
-array and eleven drivers, the blocks add up to 0.0328 mm\ :sup:`2` before
+array and eleven drivers, the blocks add up to 0.0331 mm\ :sup:`2` before
 they are assembled, above the plan's 0.03 mm\ :sup:`2` for the core. The
 level shifters of the sampler's top-gate and charging-gate drivers sit in
 small vb wells of their own inside the NMOS row, so that the nets which
@@ -854,6 +863,16 @@ swing below vb stay short. The comparator's enable devices (the bias switch
 and pull-down, the NOR stage of the strobe chain and the enable inverter) fit
 inside its former outline, and the sampler's booster grew by 572 um\ :sup:`2`
 for its larger pump, its NMOS transfer pair and the NAND latch of its phases.
+
+The bootstrap's drive is a capacitive divider, so its capacitors (8.6 and
+12 um squares) and a 4 um by 1 um NMOS from each boosted gate to its input
+are sized against the extracted wiring of the boosted nets. The input
+switches get 0.96 V of gate drive at a 0.9 V input at ss, 1.08 V, -40 C
+with bcs passives, where the sampler's configuration holds the tracking
+row as the project corner ``slow_bcs``, and 1.46 V at a 0.3 V input at
+ff, 1.32 V, 85 C with wcs passives (``signoff sim`` of 2026-12-22). The
+largest device voltage at slow, 1.486 V, is on the bootstrap's precharge
+cascode.
 
 .. image:: comparator_layout.png
    :width: 60%
@@ -896,7 +915,7 @@ applied to a copy, must turn a passing item into a failing one:
      - the correction of the calibrated decisions with the wrong sign
      - controller testbench
    * - ``bootstrap_cap_digits``
-     - the larger bootstrap capacitor typed as 3.7 um in the sampler's
+     - the larger bootstrap capacitor typed as 21 um in the sampler's
        layout script, its digits swapped
      - the sampler's LVS
    * - ``cal_done_early``
@@ -904,17 +923,19 @@ applied to a copy, must turn a passing item into a failing one:
        when its correction is stored
      - controller testbench
 
-In the clean-clone CI run of e905902 all six were caught (comparator noise
-0.768 to 0.784 mV, the ``mid`` rule at 4.556 fF, model SNDR 32.07 to
-32.47 dB in all six runs, 629
-testbench failures for the correction's sign and 4597 for the early
-``cal_done``, and the sampler's LVS finding both 7.3 um bootstrap capacitors
-drawn at 3.7 um), every configuration gave SIGNOFF PASS, and the run took
-50.8 minutes of wall time and 249.9 CPU minutes on 8 cores, against an aim
-of 30 minutes. The convert bench took 16 minutes a corner, the calibrate
-bench 7 to 9 minutes a sample, the model bench 8 minutes a run, the
-wake-up bench 3 minutes, the controller's flow 4.2 minutes and the faults 23
-minutes together.
+In the clean-clone CI run of 11c2b70 all six were caught (comparator noise
+0.768 to 0.784 mV, the ``mid`` rule at 4.556 fF, model SNDR 32.41 to
+32.52 dB in all six runs, 629 testbench failures for the correction's sign
+and 4597 for the early ``cal_done``, and the sampler's LVS finding both
+12 um bootstrap capacitors drawn at 21 um), every configuration gave
+SIGNOFF PASS, and the run took 116.6 minutes of wall time and 604.3 CPU
+minutes on 8 cores, against an aim of 30 minutes. The convert bench took
+41 to 44 minutes a corner, the calibrate bench 17 to 23 minutes a sample,
+the model bench 18 to 20 minutes a run, the wake-up bench 6 to 7 minutes,
+the controller's flow 8.9 minutes and the faults 48 minutes together. Every
+bench, the controller's flow included, took 2.2 to 2.8 times as long as in
+the CI run of e905902, because the host was slower (the README's Run time
+section).
 
 The plots of this datasheet are made by ``make plots`` from a model bench
 run at tt with nominal devices, and the sweep by ``make model-sweep``.
