@@ -496,7 +496,9 @@ Tracking missed at slow transistors with bcs capacitors
 
    Attempt 3 is the design. The largest device voltage is 1.464 V at
    fast and 1.477 V at ff, 1.32 V, wcs, both at the charging-gate driver,
-   with the input switches at 1.466 V there.
+   with the input switches at 1.466 V there. At slow it is 1.486 V on the
+   precharge cascode ``xpa12``, between the boosted gate and its precharge
+   node at the end of tracking (clean-clone CI run of 11c2b70).
 
 Driver layout
 -------------
