@@ -824,6 +824,11 @@ The other three blocks are drawn by one klayout.db script each from the
 kit's PCells (sg13_lv transistors, cap_cmim, rppd, rhigh and the taps). Each
 passes the kit's DRC and matches its schematic in LVS in a configuration
 of its own, which also holds one locked row on the extracted block alone.
+The kit's deck, as signoff runs it, reads the wide-line spacing rules (M1.e,
+and Mn.e on Metal2 to Metal5) only between separate shapes; a Python test
+holds every drawn block to them within one merged shape as well. In the
+drivers, two neighbouring columns whose outer bars go to the same rail are
+bridged, so that no 0.2 um notch runs between their wide ties.
 signoff/eskar.toml gives every block its layout, so every bench simulates
 the whole core extracted (capacitance only).
 

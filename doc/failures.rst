@@ -527,6 +527,17 @@ Small pads under the minimum area
    now runs on 0.42 um, and a 0.29 um by 0.32 um Metal1 pad is added at
    each such drain via.
 
+Notch between two rail ties
+   Each column ties its outer bar to the rail with a Metal1 box as wide as
+   the column less 0.1 um a side, so two neighbouring ties left a 0.2 um
+   notch over a run of 1.03 to 2.17 um, against M1.e's 0.22 um beside a line
+   wider than 0.3 um: 12, 11, 10, 9 and 5 markers in driver_u1 to
+   driver_u16 (layout/wide_space.py on the layout of 7fddaca,
+   2026-12-24). The kit's deck, as signoff runs it, passed them, since it
+   reads M1.e between separate shapes only. Two tied neighbours are now
+   bridged up to the nearer end of their bars, and a Python test holds
+   every drawn block to M1.e and Mn.e within one shape.
+
 Controller and co-simulation
 ----------------------------
 

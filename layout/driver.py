@@ -206,6 +206,7 @@ def build(layout, units, frame):
     # devices, each column's pmos mirrored under the vdd rail
     risers = []
     left = 0.0
+    tied = {}  # the previous column's rail tie in each row: how far it reaches from the rail
     for width, pair in zip(widths, COLUMNS):
         places, _ = riser_places(table, pair)
         for name in pair:
@@ -221,6 +222,15 @@ def build(layout, units, frame):
             if table[name][5] == RAILS[device.kind]:
                 kit.box(top, "metal1", left + 0.1, rail_edge, left + width - 0.1,
                         base + sign * device.outer_y)
+                # the outer bar ends 0.3 um short of the device; two tied neighbours are bridged up to
+                # the nearer end, since a 0.2 um notch between two wide ties breaks M1.e (0.22 um)
+                reach = base + sign * (device.bottom - 0.3)
+                if device.kind in tied:
+                    near = min(reach, tied[device.kind], key=lambda y: sign * y)
+                    kit.box(top, "metal1", left - 0.1, rail_edge, left + 0.1, near)
+                tied[device.kind] = reach
+            else:
+                tied.pop(device.kind, None)
             for owner, terminal, net, x in places:
                 if owner != name:
                     continue

@@ -61,7 +61,7 @@ Every figure below was measured by `make test` in the clean-clone CI run of comm
 
 The stretch rows are printed and gate nothing: 58 dB is met in four of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The SNDR row keeps at least 1.83 dB of margin (57.83 dB at fast in the second sample), and in the model bench the sampler's tracking delay changes by 5 to 18 ps over the input range. Figures in parentheses are printed by the benches at corners where the row does not apply. The top plates keep 0.876 to 0.915 of the signal in the model bench's M1 step (0.877 to 0.938 in comp_offset's attenuation), at or above the target of 0.87 in every sample. The sampled capacitance at slow, 450.2 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift. The largest device voltage at slow, 1.486 V, is on the bootstrap's precharge cascode (`xpa12`, between the boosted gate and its precharge node), with 14 mV of margin. The routed controller holds 2027 cells, 220 of them flip-flops, in 30084 um2. Its clock is gated, and from its testbench's activity at the typical corner it draws 909.8 uW in continuous conversion, 296.4 uW in single-mode idle and 220.0 uW in power-down, nearly all of the last two in its free-running clock network. At 10 MS/s the macro draws 1209 uW (299 uW analog) and at 100 kS/s in single mode 310 uW, most of it the controller's idle power (`doc/power_rate.png`).
 
-Each drawn block passes the kit's DRC and matches its schematic in LVS in its own configuration:
+Each drawn block passes the kit's DRC and matches its schematic in LVS in its own configuration. The kit's deck, as `signoff` runs it, reads the wide-line spacing rules (M1.e, and Mn.e on Metal2 to Metal5) only between separate shapes, so `tests/test_wide_space.py` also holds every drawn block to them within one merged shape, notches included (`layout/wide_space.py`, with the kit's values):
 
 | Block | Area (um2) | Extracted wiring (fF) |
 |---|---|---|
@@ -141,8 +141,8 @@ A code record can be judged the same way as the model's, one code a line: `pytho
 | `model/` | the real-number model of the analog core and the testbench that converts records with it |
 | `rtl/`, `tb/` | the controller, its Icarus testbench and reset test, and its d_cosim wrapper |
 | `flow/` | the stock OpenROAD flow's configuration, SDC and script for the controller |
-| `layout/` | one klayout.db script a drawn block (`cdac`, `comparator`, `sampler`, `driver` for the five sizes), their few shared helpers in `kit.py`, and the script that takes a layout's picture |
+| `layout/` | one klayout.db script a drawn block (`cdac`, `comparator`, `sampler`, `driver` for the five sizes), their few shared helpers in `kit.py`, the script that takes a layout's picture, and `wide_space.py`, the wide-line spacing check within one shape |
 | `eskar/` | Python: SNDR, DNL and INL, the line fit, the unit mismatch draw, the array's net-to-net capacitances, the model's parameters, the sampler's delay fit and the datasheet plots |
-| `tests/` | pytest cases of the Python code, planted faults in `tests/faults/` |
+| `tests/` | pytest cases of the Python code and of the drawn blocks' wide-line spacing, planted faults in `tests/faults/` |
 | `signoff/` | the five configurations, their locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots and the model sweep |
