@@ -175,7 +175,7 @@ reset, which covers the wake-up below at every corner, then converts (with
 released while ``pd`` was high, it starts again from its 16-cycle wait
 instead.
 
-.. list-table:: Modes (clean-clone CI run of 11c2b70, whole core extracted)
+.. list-table:: Modes (clean-clone CI run of 4c8e44b, whole core extracted)
    :header-rows: 1
    :widths: 44 18 18 20
 
@@ -225,13 +225,14 @@ preamplifier's bias current rises.
 
 ``make power-plot`` runs the convert bench and the controller's flow at tt and
 redraws this plot with eskar/power.py. The plot above was drawn by eskar/power.py from the
-convert and controller_flow runs at tt of the clean-clone CI run of 11c2b70.
+convert and controller_flow runs at tt of the clean-clone CI run of 11c2b70;
+the same runs of the clean-clone CI run of 4c8e44b draw it pixel for pixel.
 
 Specification and results
 -------------------------
 
 Every figure below was measured in the clean-clone CI run of commit
-11c2b70 on 2026-12-22 (``make test``), unless its row names another run. In
+4c8e44b on 2026-12-24 (``make test``), unless its row names another run. In
 every transistor bench the whole core is its extracted layout (capacitance
 only): the sampler, the array, the eleven drivers and the comparator are
 each drawn and extracted, which the source column calls "whole core
@@ -284,7 +285,7 @@ fixed seeds.
      - 4.0 max
      - 1.406
      - 3.864
-     - 2.643
+     - 2.642
      - ns
      - whole core extracted
    * - Comparator decision at 1 mV overdrive
@@ -325,14 +326,14 @@ fixed seeds.
    * - SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples
      - 56 min
      - 58.97, 57.89
-     - 58.46, 58.58
+     - 58.47, 58.58
      - 58.60, 57.83
      - dB
      - model
    * - SNDR, stretch row
      - 58 min
      - 58.97, 57.89
-     - 58.46, 58.58
+     - 58.47, 58.58
      - 58.60, 57.83
      - dB
      - model
@@ -389,7 +390,7 @@ fixed seeds.
      - 4.0 max
      - 1.027
      - 3.058
-     - 2.180
+     - 2.181
      - ns
      - array extracted alone
    * - Comparator offset, 3 sigma of 20 samples (project row)
@@ -480,7 +481,7 @@ fixed seeds.
      - 4.0 max
      - 1.103
      - 3.388
-     - 2.374
+     - 2.375
      - ns
      - drivers extracted alone
 
@@ -552,7 +553,7 @@ samples from -0.62 to +0.62 V whose conversions run noiseless, so that the
 histogram shows the static DNL and INL that the calibration leaves. The
 records are judged by ``eskar.metrics``.
 
-.. list-table:: Model bench at each corner and sample (clean-clone CI run of 11c2b70)
+.. list-table:: Model bench at each corner and sample (clean-clone CI run of 4c8e44b)
    :header-rows: 1
    :widths: 16 12 12 12 12 12 12 12
 
@@ -567,35 +568,35 @@ records are judged by ``eskar.metrics``.
    * - tt sample 1
      - 58.97
      - 70.6
-     - 57.47
+     - 57.48
      - -0.48
      - 0.915
      - -2.80, 0.139
-     - 5.4
+     - 5.6
    * - tt sample 2
      - 57.89
      - 68.0
-     - 59.55
+     - 59.56
      - -0.64
      - 0.910
      - -1.47, 0.135
-     - 7.7
+     - 7.4
    * - slow sample 1
-     - 58.46
+     - 58.47
      - 71.0
-     - 57.55
+     - 57.56
      - -0.74
      - 0.883
      - -2.92, 0.134
-     - 16.5
+     - 16.1
    * - slow sample 2
      - 58.58
-     - 67.4
-     - 59.61
+     - 67.3
+     - 59.63
      - 0.61
      - 0.876
-     - -1.75, 0.129
-     - 17.7
+     - -1.74, 0.129
+     - 17.2
    * - fast sample 1
      - 58.60
      - 68.9
@@ -616,7 +617,7 @@ records are judged by ``eskar.metrics``.
 The signal kept at the plates is the M1 step at the top plates of the whole
 core near balance, against one MSB unit of an ideal array. The part of the
 M5 step left at the strobe is 0.05% at tt and fast and 0.2% at slow. Each model bench
-run took 17.9 to 19.9 minutes of wall time in that CI run, one thread each.
+run took 10.9 to 11.4 minutes of wall time in that CI run, one thread each.
 
 .. image:: model_spectrum.png
    :width: 100%
@@ -858,7 +859,7 @@ the whole core extracted (capacitance only).
      - one footprint for the five sizes, the two plates' banks alike on
        either side of the shared decode
 
-The areas are those of the clean-clone CI run of 11c2b70. The five driver
+The areas are those of the clean-clone CI run of 4c8e44b. The five driver
 sizes share one footprint, so the small ones are mostly empty. With the
 array and eleven drivers, the blocks add up to 0.0331 mm\ :sup:`2` before
 they are assembled, above the plan's 0.03 mm\ :sup:`2` for the core. The
@@ -928,19 +929,19 @@ applied to a copy, must turn a passing item into a failing one:
        when its correction is stored
      - controller testbench
 
-In the clean-clone CI run of 11c2b70 all six were caught (comparator noise
+In the clean-clone CI run of 4c8e44b all six were caught (comparator noise
 0.768 to 0.784 mV, the ``mid`` rule at 4.556 fF, model SNDR 32.41 to
 32.52 dB in all six runs, 629 testbench failures for the correction's sign
 and 4597 for the early ``cal_done``, and the sampler's LVS finding both
 12 um bootstrap capacitors drawn at 21 um), every configuration gave
-SIGNOFF PASS, and the run took 116.6 minutes of wall time and 604.3 CPU
+SIGNOFF PASS, and the run took 67.2 minutes of wall time and 345.9 CPU
 minutes on 8 cores, against an aim of 30 minutes. The convert bench took
-41 to 44 minutes a corner, the calibrate bench 17 to 23 minutes a sample,
-the model bench 18 to 20 minutes a run, the wake-up bench 6 to 7 minutes,
-the controller's flow 8.9 minutes and the faults 48 minutes together. Every
-bench, the controller's flow included, took 2.2 to 2.8 times as long as in
-the CI run of e905902, because the host was slower (the README's Run time
-section).
+24 to 25 minutes a corner, the calibrate bench 10 to 13 minutes a sample,
+the model bench 11 minutes a run, the wake-up bench 4 minutes, the
+controller's flow 5.5 minutes and the faults 28.5 minutes together. The
+clean-clone CI run of 11c2b70, whose transistor netlists differ only in the
+drivers' rail ties, took 116.6 minutes on a slower host (the README's Run
+time section).
 
 The plots of this datasheet are made by ``make plots`` from a model bench
 run at tt with nominal devices, and the sweep by ``make model-sweep``.

@@ -21,7 +21,7 @@ eskar is a 10-bit, 10 MS/s fully differential SAR ADC hard macro for a microcont
 
 ## Results
 
-Every figure below was measured by `make test` in the clean-clone CI run of commit 11c2b70 on 2026-12-22. In every transistor bench the whole core is its extracted layout (capacitance only): the sampler, the array, the eleven drivers and the comparator are each drawn, checked by DRC and LVS and extracted ("whole core extracted"). The rows of a block's own configuration simulate that block extracted with the other blocks as schematics ("block extracted"). Model figures come from the real-number model with parameters from block runs of the whole extracted core at the same corner and mismatch sample. The datasheet (`doc/datasheet.rst`) gives the conditions, the model's figures for each sample and the controller's area and power.
+Every figure below was measured by `make test` in the clean-clone CI run of commit 4c8e44b on 2026-12-24. In every transistor bench the whole core is its extracted layout (capacitance only): the sampler, the array, the eleven drivers and the comparator are each drawn, checked by DRC and LVS and extracted ("whole core extracted"). The rows of a block's own configuration simulate that block extracted with the other blocks as schematics ("block extracted"). Model figures come from the real-number model with parameters from block runs of the whole extracted core at the same corner and mismatch sample. The datasheet (`doc/datasheet.rst`) gives the conditions, the model's figures for each sample and the controller's area and power.
 
 | Row | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -29,14 +29,14 @@ Every figure below was measured by `make test` in the clean-clone CI run of comm
 | code error after offset and gain fit, eight inputs back to back and two single | at most 1.5 | 0.407 | 0.599 | 0.544 | LSB | whole core extracted |
 | MSB error code against the simulated capacitances, 1% unit draw | at most 1 | 0.522, 0.168 | 0.421, 0.446 | 0.336, 0.373 | code | whole core extracted |
 | full-scale step tracked to 0.5 LSB | at most 8.3 | 2.809 | 4.557 | 2.099 | ns | whole core extracted |
-| MSB transition settled to 0.5 LSB | at most 4.0 | 1.406 | 3.864 | 2.643 | ns | whole core extracted |
+| MSB transition settled to 0.5 LSB | at most 4.0 | 1.406 | 3.864 | 2.642 | ns | whole core extracted |
 | comparator decision at 1 mV, from the strobe | at most 2.0 | 0.498 | 0.876 | 0.373 | ns | whole core extracted |
 | comparator noise, estimate from .noise | at most 0.35 | 0.136 | 0.130 | 0.142 | mV | whole core extracted |
 | analog blocks and reference loads, tt | at most 0.4 | 0.299 | - | - | mW | whole core extracted |
 | sampled capacitance, smaller side | at least 250 | 359.9 | 450.2 | 324.4 | fF | whole core extracted |
 | cycles until the boosted drive and the top gate settle | at most 16 | 5 | 8 | 4 | cycles | whole core extracted |
-| SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples | at least 56 | 58.97, 57.89 | 58.46, 58.58 | 58.60, 57.83 | dB | model |
-| SNDR, stretch row | at least 58 | 58.97, 57.89 | 58.46, 58.58 | 58.60, 57.83 | dB | model |
+| SNDR after calibration, 4.89 MHz at -0.5 dBFS, two samples | at least 56 | 58.97, 57.89 | 58.47, 58.58 | 58.60, 57.83 | dB | model |
+| SNDR, stretch row | at least 58 | 58.97, 57.89 | 58.47, 58.58 | 58.60, 57.83 | dB | model |
 | DNL after calibration, stretch row | at most 0.5 | 0.419, 1.000 | 1.000, 0.550 | 0.483, 1.000 | LSB | model |
 | model codes against transistor codes, ten DC inputs | at most 1 | 1 | - | - | LSB | model, whole core extracted |
 | controller testbench failures | at most 0 | 0 | - | - | failures | RTL, Icarus |
@@ -52,14 +52,14 @@ Every figure below was measured by `make test` in the clean-clone CI run of comm
 | cycles from pd's release until vb, the top gate and the bias stay within 2% (project row) | at most 12 | 5 | 9 | 4 | cycles | whole core extracted |
 | analog idle power in single mode, clock running (project row) | at most 25 | 5.35 | (4.28) | (8.08) | uW | whole core extracted |
 | analog energy of one single frame above idle, its bias cycle included (project row) | at most 24 | 23.58 | (13.87) | (40.76) | pJ | whole core extracted |
-| MSB transition, `cdac.toml` | at most 4.0 | 1.027 | 3.058 | 2.180 | ns | array extracted |
+| MSB transition, `cdac.toml` | at most 4.0 | 1.027 | 3.058 | 2.181 | ns | array extracted |
 | mid rule, \|C(mid) - 32 C_B L/M\| (project row) | at most 1 | 0.086 | 0.086 | 0.086 | fF | array extracted |
 | comparator decision at 1 mV, `comparator.toml` | at most 2.0 | 0.497 | 0.874 | 0.372 | ns | comparator extracted |
 | full-scale step tracked to 0.5 LSB, `sampler.toml` | at most 8.3 | 2.703 | 4.433 | 2.003 | ns | sampler extracted |
 | the same at ss, 1.08 V, -40 C with bcs passives, `sampler.toml` (project corner) | at most 8.3 | - | 4.576 | - | ns | sampler extracted |
-| MSB transition, `driver.toml` | at most 4.0 | 1.103 | 3.388 | 2.374 | ns | drivers extracted |
+| MSB transition, `driver.toml` | at most 4.0 | 1.103 | 3.388 | 2.375 | ns | drivers extracted |
 
-The stretch rows are printed and gate nothing: 58 dB is met in four of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The SNDR row keeps at least 1.83 dB of margin (57.83 dB at fast in the second sample), and in the model bench the sampler's tracking delay changes by 5 to 18 ps over the input range. Figures in parentheses are printed by the benches at corners where the row does not apply. The top plates keep 0.876 to 0.915 of the signal in the model bench's M1 step (0.877 to 0.938 in comp_offset's attenuation), at or above the target of 0.87 in every sample. The sampled capacitance at slow, 450.2 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift. The largest device voltage at slow, 1.486 V, is on the bootstrap's precharge cascode (`xpa12`, between the boosted gate and its precharge node), with 14 mV of margin. The routed controller holds 2027 cells, 220 of them flip-flops, in 30084 um2. Its clock is gated, and from its testbench's activity at the typical corner it draws 909.8 uW in continuous conversion, 296.4 uW in single-mode idle and 220.0 uW in power-down, nearly all of the last two in its free-running clock network. At 10 MS/s the macro draws 1209 uW (299 uW analog) and at 100 kS/s in single mode 310 uW, most of it the controller's idle power (`doc/power_rate.png`).
+The stretch rows are printed and gate nothing: 58 dB is met in four of the six samples and 0.5 LSB of DNL in two, and `signoff/pending` holds both with their cause. The SNDR row keeps at least 1.83 dB of margin (57.83 dB at fast in the second sample), and in the model bench the sampler's tracking delay changes by 5.6 to 17.2 ps over the input range. Figures in parentheses are printed by the benches at corners where the row does not apply. The top plates keep 0.876 to 0.915 of the signal in the model bench's M1 step (0.877 to 0.938 in comp_offset's attenuation), at or above the target of 0.87 in every sample. The sampled capacitance at slow, 450.2 fF, is above the array's own 373 fF: that bench tracks in every other cycle, under which the drawn booster sags at slow, and the charge of the cycle without a step no longer cancels the drift. The largest device voltage at slow, 1.486 V, is on the bootstrap's precharge cascode (`xpa12`, between the boosted gate and its precharge node), with 14 mV of margin. The routed controller holds 2027 cells, 220 of them flip-flops, in 30084 um2. Its clock is gated, and from its testbench's activity at the typical corner it draws 909.8 uW in continuous conversion, 296.4 uW in single-mode idle and 220.0 uW in power-down, nearly all of the last two in its free-running clock network. At 10 MS/s the macro draws 1209 uW (299 uW analog) and at 100 kS/s in single mode 310 uW, most of it the controller's idle power (`doc/power_rate.png`).
 
 Each drawn block passes the kit's DRC and matches its schematic in LVS in its own configuration. The kit's deck, as `signoff` runs it, reads the wide-line spacing rules (M1.e, and Mn.e on Metal2 to Metal5) only between separate shapes, so `tests/test_wide_space.py` also holds every drawn block to them within one merged shape, notches included (`layout/wide_space.py`, with the kit's values):
 
@@ -79,24 +79,24 @@ The five driver sizes share one footprint, so the eleven drivers, the array, the
 
 ### Run time
 
-The CI run took 116.6 minutes of wall time and 604.3 CPU minutes (602.1 user and 2.2 sys) on 8 cores, with no other work on the machine. The five configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
+The CI run took 67.2 minutes of wall time and 345.9 CPU minutes (344.3 user and 1.6 sys) on 8 cores, with no other work on the machine. The five configurations run at once. Each bench's wall time in that run, with the machine shared by all of them:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 42.1 | 44.1 | 41.0 |
-| calibrate, each sample | 22.8, 20.7 | 22.3, 21.9 | 20.8, 17.0 |
-| model, each sample | 19.1, 19.5 | 19.9, 18.7 | 18.9, 17.9 |
-| wake_up | 7.3 | 6.2 | 6.6 |
-| sampled | 6.4 | 5.4 | 6.5 |
-| startup | 1.2 | 1.0 | 1.3 |
-| stress | 5.1 | 5.3 | 5.0 |
-| top_gate | 4.6 | 4.6 | 4.6 |
-| track | 3.8 | 3.8 | 3.3 |
-| msb_settle | 3.4 | 2.8 | 3.0 |
-| comp_offset, each sample | 0.4 to 0.6 | 0.4 to 0.7 | 0.4 to 0.7 |
-| comp_delay, comp_noise | 0.2 to 0.3 | 0.3 | 0.2 to 0.3 |
+| convert | 24.3 | 25.1 | 24.3 |
+| calibrate, each sample | 11.8, 12.1 | 12.6, 12.7 | 11.9, 9.8 |
+| model, each sample | 11.3, 11.2 | 11.4, 10.9 | 11.2, 11.0 |
+| wake_up | 4.1 | 3.6 | 3.8 |
+| sampled | 3.1 | 3.1 | 3.4 |
+| startup | 0.5 | 0.7 | 0.5 |
+| stress | 2.8 | 2.8 | 3.1 |
+| top_gate | 2.8 | 2.8 | 3.0 |
+| track | 1.8 | 2.0 | 1.9 |
+| msb_settle | 1.7 | 1.7 | 1.9 |
+| comp_offset, each sample | 0.3 to 0.4 | 0.3 to 0.4 | 0.3 to 0.4 |
+| comp_delay, comp_noise | 0.1 | 0.1 to 0.2 | 0.1 |
 
-All times are in minutes, taken from the run folders' file times. Every bench took 2.2 to 2.8 times as long as in the CI run of e905902 (50.8 minutes, 249.9 CPU minutes), the controller's flow too (8.9 minutes against 4.2), whose logic did not change. The host was slower: the track bench at tt alone on an idle machine took 199 s of CPU time for this design and 206 s for the design of 82330c4, against 1.5 minutes of wall time for it in that run under full load. The faults took 48 minutes together, most of it the six model runs of the array fault. The run is within the 120-minute limit with 3.4 minutes to spare, and well outside the 30-minute aim and the 75-minute budget of the power modes.
+All times are in minutes, taken from the run folders' file times. The rows took 38.5 minutes and the faults 28.5 minutes, most of the latter the six model runs of the array fault; the controller's flow took 5.5 minutes. The clean-clone CI run of 11c2b70, whose transistor netlists differ from these only in the drivers' rail ties, took 116.6 minutes and 604.3 CPU minutes on a slower host, with the controller's flow at 8.9 minutes for the same logic. The run is within the 120-minute limit, and outside the 30-minute aim and the 75-minute budget of the power modes.
 
 ## Use
 
