@@ -13,19 +13,12 @@ import sys
 
 import klayout.db as db
 
-RULES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+RULES = os.path.join(os.environ["PDK_ROOT"],
                      "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-# rule: (layer, key of its values in the kit's table)
+# rule: (layer, key of its values in the kit's table); the layers are kit.LAYERS's, written out
+# because kit.py loads the PCell library, which this check does not need
 LAYERS = {"M1.e": ((8, 0), "M1_e"), "M2.e": ((10, 0), "Mn_e"), "M3.e": ((30, 0), "Mn_e"),
           "M4.e": ((50, 0), "Mn_e"), "M5.e": ((67, 0), "Mn_e")}
-
-
-def values(key):
-    # space, width that makes a line wide, and run, in um
-    with open(RULES) as handle:
-        table = json.load(handle)
-    table = table.get("drc_rules", table)
-    return table[key], table[key + "_w"], table[key + "_cr"]
 
 
 def markers(region, space, wide, run, dbu):
@@ -52,10 +45,13 @@ def check(path):
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
+    with open(RULES) as handle:
+        table = json.load(handle)["drc_rules"]
     result = {}
     for rule, (layer, key) in LAYERS.items():
         region = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
-        found = markers(region, *values(key), layout.dbu)
+        # space, width that makes a line wide, and run, in um
+        found = markers(region, table[key], table[key + "_w"], table[key + "_cr"], layout.dbu)
         result[rule] = [(pair.bbox().center().x * layout.dbu, pair.bbox().center().y * layout.dbu)
                         for pair in found]
     return result
